@@ -15,10 +15,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
-build/netlist/arbwake_blanking.spice: rtl/arbwake_blanking.sv scripts/synth_blanking.ys scripts/spice_supplies.py
+build/netlist/arbwake_blanking.spice: rtl/arbwake_blanking.sv scripts/synth_blanking.tcl scripts/netlist_spice.py
 	@mkdir -p build/netlist
-	TMPDIR=/tmp yosys -q -l build/netlist/arbwake_blanking.yosys.log -s scripts/synth_blanking.ys
-	$(PYTHON) scripts/spice_supplies.py build/netlist/arbwake_blanking.raw.spice $@
+	TMPDIR=/tmp yosys -q -l build/netlist/arbwake_blanking.yosys.log -c scripts/synth_blanking.tcl
+	$(PYTHON) scripts/netlist_spice.py build/netlist/arbwake_blanking.v $@
 
 sim: netlists
 	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5
