@@ -8,7 +8,7 @@ xreference VDD VSS EN iamp idet iavg icmp vcm bgood arbwake_reference
 * signal path
 xamplifier VDD VSS iamp vcm LFIN va arbwake_amplifier
 xdetector VDD VSS idet vcm va vsig arbwake_detector
-xaverager VDD VSS iavg vcm vsig vthr arbwake_averager
+xaverager VDD VSS iavg vsig vthr arbwake_averager
 xcomparator VDD VSS icmp CLK cmp_reset_n vsig vthr TOFF cmp arbwake_comparator
 
 * blanking
