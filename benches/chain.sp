@@ -32,10 +32,14 @@ ccoil lfin 0 330p
 xdut vdd 0 lfin clk en toff data arbwake
 cdata data 0 100f
 
+* a looser tolerance than the block benches keeps the run short, and every decision
+* here is made on millivolts; the supply starts at 0 V, so the run starts from zero (uic)
+.option reltol=1e-3 rshunt=1e12
+
 .control
 set num_threads=1
 save v(en) v(envelope) v(data) i(vsupply) xdut.va xdut.vsig xdut.vthr xdut.cmp xdut.bgood
-tran 0.2u 4.35m 0 0.2u
+tran 0.5u 4.35m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata data.txt v(en) v(envelope) v(data) i(vsupply)

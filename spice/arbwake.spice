@@ -11,8 +11,14 @@ xdetector VDD VSS idet vcm va vsig arbwake_detector
 xaverager VDD VSS iavg vsig vthr arbwake_averager
 xcomparator VDD VSS icmp CLK cmp_reset_n vsig vthr TOFF cmp arbwake_comparator
 
-* blanking
-xblanking CLK EN bgood cmp DATA cmp_reset_n VDD VSS arbwake_blanking
+* blanking logic as xspice gates from its synthesised netlist
+* At transistor level the kit flip-flops stop ngspice with a timestep too small
+* as the supply ramps and at clock edges.
+abridge_in [CLK EN bgood cmp] [clk_d en_d bgood_d cmp_d] logic_in
+xblanking clk_d en_d bgood_d cmp_d data_d reset_d arbwake_blanking
+abridge_out [data_d reset_d] [DATA cmp_reset_n] logic_out
+.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * estimated wires between blocks
 xwire_va va VSS cparasitic c=8f
@@ -26,7 +32,9 @@ xwire_idet idet VSS cparasitic c=5f
 xwire_iavg iavg VSS cparasitic c=5f
 xwire_icmp icmp VSS cparasitic c=5f
 xwire_vcm vcm VSS cparasitic c=5f
+xwire_clk CLK VSS cparasitic c=20f
+xwire_en EN VSS cparasitic c=10f
 
 .ends arbwake
 
-.include ../build/netlist/arbwake_blanking.spice
+.include ../build/netlist/arbwake_blanking.xspice

@@ -1,0 +1,1210 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -520 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=CLK}
+C {ipin.sym} -400 -440 0 0 {name=p5 lab=RESETB}
+C {ipin.sym} -400 -400 0 0 {name=p6 lab=VSIG}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=VTHR}
+C {ipin.sym} -400 -320 0 0 {name=p8 lab=TOFF}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=CMP}
+T {bias} -160 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -700 0 0 {name=Mdiode
+l=4u
+w=0.5u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 -730 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -120 -700 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -80 -670 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -700 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {bias unit 0.5/4 in weak inversion,
+two units take the 250 nA} -160 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -500 0 0 {name=Mmirror
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 -530 0 1 {name=l5 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -120 -500 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -80 -470 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -500 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {one unit, about 145 nA with its
+drain high} -160 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=Mpdiode
+l=4u
+w=0.5u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 -330 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 -300 0 0 {name=l10 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -80 -270 0 1 {name=l11 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -80 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {two units, about 72 nA each} -160 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -100 0 0 {name=Mdecap_p
+l=10u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 -130 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 -100 0 0 {name=l14 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -80 -70 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {decoupling, so later stages do not
+move the first trip point} -160 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=Mdecap_n
+l=10u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 70 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 100 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -80 130 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {decoupling, same reason} -160 145 0 0 0.2 0.2 {}
+T {inverter 1} 260 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -700 0 0 {name=Mstarve1p
+l=4u
+w=0.5u
+ng=1
+m=7
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -730 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 -700 0 0 {name=l22 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 340 -670 0 1 {name=l23 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 340 -700 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {7 units cap the inverter near 0.50
+uA} 260 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -500 0 0 {name=Minv1p
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -530 0 1 {name=l25 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 300 -500 0 0 {name=l26 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 340 -470 0 1 {name=l27 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 340 -500 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {small gate, gate leakage droops
+the held input when hot} 260 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=Minv1n
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -330 0 1 {name=l29 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 300 -300 0 0 {name=l30 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 340 -270 0 1 {name=l31 sig_type=std_logic lab=bottom1}
+C {lab_pin.sym} 340 -300 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {long l, gain at 1.2 V} 260 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 0 {name=Mstarve1n
+l=4u
+w=0.5u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -130 0 1 {name=l33 sig_type=std_logic lab=bottom1}
+C {lab_pin.sym} 300 -100 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 340 -70 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 -100 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {8 units, twice the pmos cap, so
+triode at the trip point} 260 -55 0 0 0.2 0.2 {}
+T {inverter 2} 680 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -700 0 0 {name=Mstarve2p
+l=4u
+w=0.5u
+ng=1
+m=7
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -730 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -700 0 0 {name=l38 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 760 -670 0 1 {name=l39 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 760 -700 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {7 units cap the inverter near 0.50
+uA} 680 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -500 0 0 {name=Minv2p
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -530 0 1 {name=l41 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 720 -500 0 0 {name=l42 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 760 -470 0 1 {name=l43 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 760 -500 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {small gate, gate leakage droops
+the held input when hot} 680 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -300 0 0 {name=Minv2n
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -330 0 1 {name=l45 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 720 -300 0 0 {name=l46 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 760 -270 0 1 {name=l47 sig_type=std_logic lab=bottom2}
+C {lab_pin.sym} 760 -300 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {long l, gain at 1.2 V} 680 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -100 0 0 {name=Mstarve2n
+l=4u
+w=0.5u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -130 0 1 {name=l49 sig_type=std_logic lab=bottom2}
+C {lab_pin.sym} 720 -100 0 0 {name=l50 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 760 -70 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -100 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {8 units, twice the pmos cap, so
+triode at the trip point} 680 -55 0 0 0.2 0.2 {}
+T {inverter 3} 1100 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -700 0 0 {name=Mstarve3p
+l=4u
+w=0.5u
+ng=1
+m=3
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -730 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 -700 0 0 {name=l54 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1180 -670 0 1 {name=l55 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1180 -700 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {3 units cap the inverter near 0.22
+uA} 1100 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -500 0 0 {name=Minv3p
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -530 0 1 {name=l57 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 1140 -500 0 0 {name=l58 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 1180 -470 0 1 {name=l59 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 1180 -500 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {small gate, gate leakage droops
+the held input when hot} 1100 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=Minv3n
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -330 0 1 {name=l61 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 1140 -300 0 0 {name=l62 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 1180 -270 0 1 {name=l63 sig_type=std_logic lab=bottom3}
+C {lab_pin.sym} 1180 -300 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {long l, gain at 1.2 V} 1100 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -100 0 0 {name=Mstarve3n
+l=4u
+w=0.5u
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -130 0 1 {name=l65 sig_type=std_logic lab=bottom3}
+C {lab_pin.sym} 1140 -100 0 0 {name=l66 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1180 -70 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 -100 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {4 units, twice the pmos cap, so
+triode at the trip point} 1100 -55 0 0 0.2 0.2 {}
+T {capacitors} 1520 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 -700 0 0 {name=C1
+model=cap_cmim
+w=5.72e-6
+l=5.72e-6
+m=10
+spiceprefix=X}
+C {lab_pin.sym} 1580 -730 0 0 {name=l69 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 1580 -670 0 0 {name=l70 sig_type=std_logic lab=in1}
+T {ten 50 fF units, 0.5 pF} 1520 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 -500 0 0 {name=C2
+model=cap_cmim
+w=5.72e-6
+l=5.72e-6
+m=2
+spiceprefix=X}
+C {lab_pin.sym} 1580 -530 0 0 {name=l71 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 1580 -470 0 0 {name=l72 sig_type=std_logic lab=in2}
+T {two units, 0.1 pF} 1520 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 -300 0 0 {name=C3
+model=cap_cmim
+w=5.72e-6
+l=5.72e-6
+m=2
+spiceprefix=X}
+C {lab_pin.sym} 1580 -330 0 0 {name=l73 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 1580 -270 0 0 {name=l74 sig_type=std_logic lab=in3}
+T {two units, 0.1 pF} 1520 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 -100 0 0 {name=Cofs
+model=cap_cmim
+w=1.25e-6
+l=1.25e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1580 -130 0 0 {name=l75 sig_type=std_logic lab=offset_plate}
+C {lab_pin.sym} 1580 -70 0 0 {name=l76 sig_type=std_logic lab=in1}
+T {about 2.5 fF, 5 mV per volt of
+TOFF} 1520 -55 0 0 0.2 0.2 {}
+T {feedback switches} 1940 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=Mswitch1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -730 0 1 {name=l77 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 1980 -700 0 0 {name=l78 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 2020 -670 0 1 {name=l79 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 2020 -700 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {opens first and samples VSIG} 1940 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -500 0 0 {name=Mdummy
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -530 0 1 {name=l81 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 1980 -500 0 0 {name=l82 sig_type=std_logic lab=fb1_b}
+C {lab_pin.sym} 2020 -470 0 1 {name=l83 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 2020 -500 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {half of Mswitch1, takes back its
+charge} 1940 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=Mswitch2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -330 0 1 {name=l85 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 1980 -300 0 0 {name=l86 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 2020 -270 0 1 {name=l87 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 2020 -300 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {as Mswitch1, its charge is divided
+by the first gain} 1940 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=Mswitch3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -130 0 1 {name=l89 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 1980 -100 0 0 {name=l90 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 2020 -70 0 1 {name=l91 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 2020 -100 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {as Mswitch2} 1940 -55 0 0 0.2 0.2 {}
+T {input switches} 2360 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -700 0 0 {name=Msignal_n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 -730 0 1 {name=l93 sig_type=std_logic lab=VSIG}
+C {lab_pin.sym} 2400 -700 0 0 {name=l94 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 2440 -670 0 1 {name=l95 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2440 -700 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {transmission gates pass 0.1 to 0.7
+V} 2360 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -500 0 0 {name=Msignal_p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 -530 0 1 {name=l97 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2400 -500 0 0 {name=l98 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 2440 -470 0 1 {name=l99 sig_type=std_logic lab=VSIG}
+C {lab_pin.sym} 2440 -500 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {twice the nmos width for the top
+of the range} 2360 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -300 0 0 {name=Mthreshold_n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 -330 0 1 {name=l101 sig_type=std_logic lab=VTHR}
+C {lab_pin.sym} 2400 -300 0 0 {name=l102 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 2440 -270 0 1 {name=l103 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2440 -300 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {as the signal gate} 2360 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -100 0 0 {name=Mthreshold_p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 -130 0 1 {name=l105 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2400 -100 0 0 {name=l106 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 2440 -70 0 1 {name=l107 sig_type=std_logic lab=VTHR}
+C {lab_pin.sym} 2440 -100 0 1 {name=l108 sig_type=std_logic lab=VDD}
+T {as the signal gate} 2360 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 100 0 0 {name=Moffset_low
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 70 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 100 0 0 {name=l110 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 2440 130 0 1 {name=l111 sig_type=std_logic lab=offset_plate}
+C {lab_pin.sym} 2440 100 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {minimum is plenty for 2.5 fF} 2360 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 300 0 0 {name=Moffset_n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 270 0 1 {name=l113 sig_type=std_logic lab=TOFF}
+C {lab_pin.sym} 2400 300 0 0 {name=l114 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 2440 330 0 1 {name=l115 sig_type=std_logic lab=offset_plate}
+C {lab_pin.sym} 2440 300 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {gate for TOFF up to 0.6 V} 2360 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -700 0 0 {name=Moffset_p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2860 -730 0 1 {name=l117 sig_type=std_logic lab=offset_plate}
+C {lab_pin.sym} 2820 -700 0 0 {name=l118 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 2860 -670 0 1 {name=l119 sig_type=std_logic lab=TOFF}
+C {lab_pin.sym} 2860 -700 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {as the signal gate} 2780 -655 0 0 0.2 0.2 {}
+T {output gate} 3200 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 -700 0 0 {name=Mgate_p1
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 -730 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3240 -700 0 0 {name=l122 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 3280 -670 0 1 {name=l123 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 3280 -700 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {long l, limits crowbar while out3
+is near its trip point} 3200 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 -500 0 0 {name=Mgate_p2
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 -530 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3240 -500 0 0 {name=l126 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 3280 -470 0 1 {name=l127 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 3280 -500 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {long l, as Mgate_p1} 3200 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -300 0 0 {name=Mgate_n1
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 -330 0 1 {name=l129 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 3240 -300 0 0 {name=l130 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 3280 -270 0 1 {name=l131 sig_type=std_logic lab=gate_mid}
+C {lab_pin.sym} 3280 -300 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {long l, as Mgate_p1} 3200 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -100 0 0 {name=Mgate_n2
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 -130 0 1 {name=l133 sig_type=std_logic lab=gate_mid}
+C {lab_pin.sym} 3240 -100 0 0 {name=l134 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 3280 -70 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 -100 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {holds data low outside phase 2} 3200 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 100 0 0 {name=Mdata_p
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 70 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3240 100 0 0 {name=l138 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 3280 130 0 1 {name=l139 sig_type=std_logic lab=data}
+C {lab_pin.sym} 3280 100 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {long l, crowbar while gate_b moves
+slowly} 3200 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 300 0 0 {name=Mdata_n
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 270 0 1 {name=l141 sig_type=std_logic lab=data}
+C {lab_pin.sym} 3240 300 0 0 {name=l142 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 3280 330 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 300 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {long l, as Mdata_p} 3200 345 0 0 0.2 0.2 {}
+T {flip-flop} 3620 -810 0 0 0.3 0.3 {}
+C {arbwake_flop.sym} 3740 -700 0 0 {name=xflop}
+C {lab_pin.sym} 3640 -760 0 0 {name=l145 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3640 -720 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3640 -680 0 0 {name=l148 sig_type=std_logic lab=data}
+C {lab_pin.sym} 3640 -640 0 0 {name=l147 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 3840 -720 0 1 {name=l149 sig_type=std_logic lab=RESETB}
+C {lab_pin.sym} 3840 -680 0 1 {name=l900 sig_type=std_logic lab=CMP}
+T {own flip-flop on CLK rising, the kit
+cell loses its state in ngspice} 3620 -615 0 0 0.2 0.2 {}
+T {clock buffer} 4040 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -700 0 0 {name=Mclk1p
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 -730 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4080 -700 0 0 {name=l151 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 4120 -670 0 1 {name=l152 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 4120 -700 0 1 {name=l153 sig_type=std_logic lab=VDD}
+T {minimum, squares the 20 ns input
+edge} 4040 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -500 0 0 {name=Mclk1n
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 -530 0 1 {name=l154 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 4080 -500 0 0 {name=l155 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 4120 -470 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4120 -500 0 1 {name=l157 sig_type=std_logic lab=VSS}
+T {minimum} 4040 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -300 0 0 {name=Mclk2p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 -330 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4080 -300 0 0 {name=l159 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 4120 -270 0 1 {name=l160 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 4120 -300 0 1 {name=l161 sig_type=std_logic lab=VDD}
+T {double width, drives the flip-flop
+clock} 4040 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -100 0 0 {name=Mclk2n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 -130 0 1 {name=l162 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 4080 -100 0 0 {name=l163 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 4120 -70 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4120 -100 0 1 {name=l165 sig_type=std_logic lab=VSS}
+T {double width} 4040 -55 0 0 0.2 0.2 {}
+T {phase 1 start} 4460 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -700 0 0 {name=Mnor1p1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4540 -730 0 1 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4500 -700 0 0 {name=l167 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 4540 -670 0 1 {name=l168 sig_type=std_logic lab=nor1_mid}
+C {lab_pin.sym} 4540 -700 0 1 {name=l169 sig_type=std_logic lab=VDD}
+T {waits for ph2 to end} 4460 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -500 0 0 {name=Mnor1p2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4540 -530 0 1 {name=l170 sig_type=std_logic lab=nor1_mid}
+C {lab_pin.sym} 4500 -500 0 0 {name=l171 sig_type=std_logic lab=ph2_late}
+C {lab_pin.sym} 4540 -470 0 1 {name=l172 sig_type=std_logic lab=ph1_raw}
+C {lab_pin.sym} 4540 -500 0 1 {name=l173 sig_type=std_logic lab=VDD}
+T {series pmos twice the nmos width} 4460 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 -300 0 0 {name=Mnor1n1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4540 -330 0 1 {name=l174 sig_type=std_logic lab=ph1_raw}
+C {lab_pin.sym} 4500 -300 0 0 {name=l175 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 4540 -270 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4540 -300 0 1 {name=l177 sig_type=std_logic lab=VSS}
+T {minimum} 4460 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 -100 0 0 {name=Mnor1n2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4540 -130 0 1 {name=l178 sig_type=std_logic lab=ph1_raw}
+C {lab_pin.sym} 4500 -100 0 0 {name=l179 sig_type=std_logic lab=ph2_late}
+C {lab_pin.sym} 4540 -70 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4540 -100 0 1 {name=l181 sig_type=std_logic lab=VSS}
+T {minimum} 4460 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 100 0 0 {name=Mfb1_1p
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4540 70 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4500 100 0 0 {name=l183 sig_type=std_logic lab=ph1_raw}
+C {lab_pin.sym} 4540 130 0 1 {name=l184 sig_type=std_logic lab=fb1_n}
+C {lab_pin.sym} 4540 100 0 1 {name=l185 sig_type=std_logic lab=VDD}
+T {minimum} 4460 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 300 0 0 {name=Mfb1_1n
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4540 270 0 1 {name=l186 sig_type=std_logic lab=fb1_n}
+C {lab_pin.sym} 4500 300 0 0 {name=l187 sig_type=std_logic lab=ph1_raw}
+C {lab_pin.sym} 4540 330 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4540 300 0 1 {name=l189 sig_type=std_logic lab=VSS}
+T {minimum} 4460 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4940 -700 0 0 {name=Mfb1_2p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4960 -730 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 -700 0 0 {name=l191 sig_type=std_logic lab=fb1_n}
+C {lab_pin.sym} 4960 -670 0 1 {name=l192 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 4960 -700 0 1 {name=l193 sig_type=std_logic lab=VDD}
+T {sharp edge on the sampling switch} 4880 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4940 -500 0 0 {name=Mfb1_2n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4960 -530 0 1 {name=l194 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 4920 -500 0 0 {name=l195 sig_type=std_logic lab=fb1_n}
+C {lab_pin.sym} 4960 -470 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4960 -500 0 1 {name=l197 sig_type=std_logic lab=VSS}
+T {double width, as Mfb1_2p} 4880 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4940 -300 0 0 {name=Mfb1_3p
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4960 -330 0 1 {name=l198 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 -300 0 0 {name=l199 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 4960 -270 0 1 {name=l200 sig_type=std_logic lab=fb1_b}
+C {lab_pin.sym} 4960 -300 0 1 {name=l201 sig_type=std_logic lab=VDD}
+T {dummy gate, one stage after fb1} 4880 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4940 -100 0 0 {name=Mfb1_3n
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4960 -130 0 1 {name=l202 sig_type=std_logic lab=fb1_b}
+C {lab_pin.sym} 4920 -100 0 0 {name=l203 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 4960 -70 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4960 -100 0 1 {name=l205 sig_type=std_logic lab=VSS}
+T {minimum} 4880 -55 0 0 0.2 0.2 {}
+T {sequence delays} 5300 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5360 -700 0 0 {name=Mdelay1p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -730 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5340 -700 0 0 {name=l207 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 5380 -670 0 1 {name=l208 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 5380 -700 0 1 {name=l209 sig_type=std_logic lab=VDD}
+T {long l, about 11 ns a pair at
+every corner} 5300 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5360 -500 0 0 {name=Mdelay1n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -530 0 1 {name=l210 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 5340 -500 0 0 {name=l211 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 5380 -470 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5380 -500 0 1 {name=l213 sig_type=std_logic lab=VSS}
+T {long l delay pair} 5300 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5360 -300 0 0 {name=Mdelay2p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -330 0 1 {name=l214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5340 -300 0 0 {name=l215 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 5380 -270 0 1 {name=l216 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 5380 -300 0 1 {name=l217 sig_type=std_logic lab=VDD}
+T {long l delay pair} 5300 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5360 -100 0 0 {name=Mdelay2n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 -130 0 1 {name=l218 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 5340 -100 0 0 {name=l219 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 5380 -70 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5380 -100 0 1 {name=l221 sig_type=std_logic lab=VSS}
+T {long l delay pair} 5300 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5360 100 0 0 {name=Mdelay3p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 70 0 1 {name=l222 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5340 100 0 0 {name=l223 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 5380 130 0 1 {name=l224 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 5380 100 0 1 {name=l225 sig_type=std_logic lab=VDD}
+T {long l, about 11 ns a pair at
+every corner} 5300 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5360 300 0 0 {name=Mdelay3n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5380 270 0 1 {name=l226 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 5340 300 0 0 {name=l227 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 5380 330 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5380 300 0 1 {name=l229 sig_type=std_logic lab=VSS}
+T {long l delay pair} 5300 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 -700 0 0 {name=Mdelay4p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 -730 0 1 {name=l230 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5760 -700 0 0 {name=l231 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 5800 -670 0 1 {name=l232 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 5800 -700 0 1 {name=l233 sig_type=std_logic lab=VDD}
+T {long l delay pair} 5720 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 -500 0 0 {name=Mdelay4n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 -530 0 1 {name=l234 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 5760 -500 0 0 {name=l235 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 5800 -470 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5800 -500 0 1 {name=l237 sig_type=std_logic lab=VSS}
+T {long l delay pair} 5720 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 -300 0 0 {name=Msample_bp
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 -330 0 1 {name=l238 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5760 -300 0 0 {name=l239 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 5800 -270 0 1 {name=l240 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 5800 -300 0 1 {name=l241 sig_type=std_logic lab=VDD}
+T {minimum, gates the pmos switches} 5720 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 -100 0 0 {name=Msample_bn
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 -130 0 1 {name=l242 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 5760 -100 0 0 {name=l243 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 5800 -70 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5800 -100 0 1 {name=l245 sig_type=std_logic lab=VSS}
+T {minimum} 5720 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 100 0 0 {name=Mdelay5p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 70 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5760 100 0 0 {name=l247 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 5800 130 0 1 {name=l248 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 5800 100 0 1 {name=l249 sig_type=std_logic lab=VDD}
+T {long l, about 11 ns a pair at
+every corner} 5720 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5780 300 0 0 {name=Mdelay5n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5800 270 0 1 {name=l250 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 5760 300 0 0 {name=l251 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 5800 330 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5800 300 0 1 {name=l253 sig_type=std_logic lab=VSS}
+T {long l delay pair} 5720 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -700 0 0 {name=Mdelay6p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6220 -730 0 1 {name=l254 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6180 -700 0 0 {name=l255 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 6220 -670 0 1 {name=l256 sig_type=std_logic lab=sample_late}
+C {lab_pin.sym} 6220 -700 0 1 {name=l257 sig_type=std_logic lab=VDD}
+T {long l delay pair} 6140 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -500 0 0 {name=Mdelay6n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6220 -530 0 1 {name=l258 sig_type=std_logic lab=sample_late}
+C {lab_pin.sym} 6180 -500 0 0 {name=l259 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 6220 -470 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6220 -500 0 1 {name=l261 sig_type=std_logic lab=VSS}
+T {long l delay pair} 6140 -455 0 0 0.2 0.2 {}
+T {phase 2} 6560 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6620 -700 0 0 {name=Mnor2p1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6640 -730 0 1 {name=l262 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6600 -700 0 0 {name=l263 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 6640 -670 0 1 {name=l264 sig_type=std_logic lab=nor2_mid}
+C {lab_pin.sym} 6640 -700 0 1 {name=l265 sig_type=std_logic lab=VDD}
+T {waits for the input switch to open} 6560 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6620 -500 0 0 {name=Mnor2p2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6640 -530 0 1 {name=l266 sig_type=std_logic lab=nor2_mid}
+C {lab_pin.sym} 6600 -500 0 0 {name=l267 sig_type=std_logic lab=sample_late}
+C {lab_pin.sym} 6640 -470 0 1 {name=l268 sig_type=std_logic lab=ph2_raw}
+C {lab_pin.sym} 6640 -500 0 1 {name=l269 sig_type=std_logic lab=VDD}
+T {series pmos twice the nmos width} 6560 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6620 -300 0 0 {name=Mnor2n1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6640 -330 0 1 {name=l270 sig_type=std_logic lab=ph2_raw}
+C {lab_pin.sym} 6600 -300 0 0 {name=l271 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 6640 -270 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6640 -300 0 1 {name=l273 sig_type=std_logic lab=VSS}
+T {minimum} 6560 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6620 -100 0 0 {name=Mnor2n2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6640 -130 0 1 {name=l274 sig_type=std_logic lab=ph2_raw}
+C {lab_pin.sym} 6600 -100 0 0 {name=l275 sig_type=std_logic lab=sample_late}
+C {lab_pin.sym} 6640 -70 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6640 -100 0 1 {name=l277 sig_type=std_logic lab=VSS}
+T {minimum} 6560 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6620 100 0 0 {name=Mdelay7p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6640 70 0 1 {name=l278 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6600 100 0 0 {name=l279 sig_type=std_logic lab=ph2_raw}
+C {lab_pin.sym} 6640 130 0 1 {name=l280 sig_type=std_logic lab=delay7}
+C {lab_pin.sym} 6640 100 0 1 {name=l281 sig_type=std_logic lab=VDD}
+T {ph2 ends after the flip-flop has
+taken data} 6560 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6620 300 0 0 {name=Mdelay7n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6640 270 0 1 {name=l282 sig_type=std_logic lab=delay7}
+C {lab_pin.sym} 6600 300 0 0 {name=l283 sig_type=std_logic lab=ph2_raw}
+C {lab_pin.sym} 6640 330 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6640 300 0 1 {name=l285 sig_type=std_logic lab=VSS}
+T {long l delay pair} 6560 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7040 -700 0 0 {name=Mdelay8p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7060 -730 0 1 {name=l286 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7020 -700 0 0 {name=l287 sig_type=std_logic lab=delay7}
+C {lab_pin.sym} 7060 -670 0 1 {name=l288 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 7060 -700 0 1 {name=l289 sig_type=std_logic lab=VDD}
+T {long l delay pair} 6980 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 -500 0 0 {name=Mdelay8n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7060 -530 0 1 {name=l290 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 7020 -500 0 0 {name=l291 sig_type=std_logic lab=delay7}
+C {lab_pin.sym} 7060 -470 0 1 {name=l292 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7060 -500 0 1 {name=l293 sig_type=std_logic lab=VSS}
+T {long l delay pair} 6980 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7040 -300 0 0 {name=Mph2_bp
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7060 -330 0 1 {name=l294 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7020 -300 0 0 {name=l295 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 7060 -270 0 1 {name=l296 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 7060 -300 0 1 {name=l297 sig_type=std_logic lab=VDD}
+T {minimum, gates the pmos switches} 6980 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 -100 0 0 {name=Mph2_bn
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7060 -130 0 1 {name=l298 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 7020 -100 0 0 {name=l299 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 7060 -70 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7060 -100 0 1 {name=l301 sig_type=std_logic lab=VSS}
+T {minimum} 6980 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7040 100 0 0 {name=Mdelay9p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7060 70 0 1 {name=l302 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7020 100 0 0 {name=l303 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 7060 130 0 1 {name=l304 sig_type=std_logic lab=delay9}
+C {lab_pin.sym} 7060 100 0 1 {name=l305 sig_type=std_logic lab=VDD}
+T {long l, phase 1 waits a pair after
+ph2} 6980 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 300 0 0 {name=Mdelay9n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7060 270 0 1 {name=l306 sig_type=std_logic lab=delay9}
+C {lab_pin.sym} 7020 300 0 0 {name=l307 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 7060 330 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7060 300 0 1 {name=l309 sig_type=std_logic lab=VSS}
+T {long l delay pair} 6980 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7460 -700 0 0 {name=Mdelay10p
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7480 -730 0 1 {name=l310 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7440 -700 0 0 {name=l311 sig_type=std_logic lab=delay9}
+C {lab_pin.sym} 7480 -670 0 1 {name=l312 sig_type=std_logic lab=ph2_late}
+C {lab_pin.sym} 7480 -700 0 1 {name=l313 sig_type=std_logic lab=VDD}
+T {long l delay pair} 7400 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7460 -500 0 0 {name=Mdelay10n
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 7480 -530 0 1 {name=l314 sig_type=std_logic lab=ph2_late}
+C {lab_pin.sym} 7440 -500 0 0 {name=l315 sig_type=std_logic lab=delay9}
+C {lab_pin.sym} 7480 -470 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7480 -500 0 1 {name=l317 sig_type=std_logic lab=VSS}
+T {long l delay pair} 7400 -455 0 0 0.2 0.2 {}
+T {wire loads} 7820 -810 0 0 0.3 0.3 {}
+T {estimated wiring, 5 fF on in1 and plate,
+3 fF on the inverter nodes, 1 to 2 fF elsewhere} 7820 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7880 -700 0 0 {name=Cwire_in1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 7880 -730 0 0 {name=l318 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 7880 -670 0 0 {name=l319 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8080 -700 0 0 {name=Cwire_out1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 8080 -730 0 0 {name=l320 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 8080 -670 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 7880 -500 0 0 {name=Cwire_in2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 7880 -530 0 0 {name=l322 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 7880 -470 0 0 {name=l323 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8080 -500 0 0 {name=Cwire_out2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 8080 -530 0 0 {name=l324 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 8080 -470 0 0 {name=l325 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 7880 -300 0 0 {name=Cwire_in3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 7880 -330 0 0 {name=l326 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 7880 -270 0 0 {name=l327 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8080 -300 0 0 {name=Cwire_out3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 8080 -330 0 0 {name=l328 sig_type=std_logic lab=out3}
+C {lab_pin.sym} 8080 -270 0 0 {name=l329 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 7880 -100 0 0 {name=Cwire_plate model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 7880 -130 0 0 {name=l330 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 7880 -70 0 0 {name=l331 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8080 -100 0 0 {name=Cwire_offset_plate model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8080 -130 0 0 {name=l332 sig_type=std_logic lab=offset_plate}
+C {lab_pin.sym} 8080 -70 0 0 {name=l333 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 7880 100 0 0 {name=Cwire_clk_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 7880 70 0 0 {name=l334 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 7880 130 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8080 100 0 0 {name=Cwire_clk_buf model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8080 70 0 0 {name=l336 sig_type=std_logic lab=clk_buf}
+C {lab_pin.sym} 8080 130 0 0 {name=l337 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 7880 300 0 0 {name=Cwire_ph1_raw model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 7880 270 0 0 {name=l338 sig_type=std_logic lab=ph1_raw}
+C {lab_pin.sym} 7880 330 0 0 {name=l339 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8080 300 0 0 {name=Cwire_fb1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8080 270 0 0 {name=l340 sig_type=std_logic lab=fb1}
+C {lab_pin.sym} 8080 330 0 0 {name=l341 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8300 -700 0 0 {name=Cwire_fb1_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -730 0 0 {name=l342 sig_type=std_logic lab=fb1_b}
+C {lab_pin.sym} 8300 -670 0 0 {name=l343 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8500 -700 0 0 {name=Cwire_fb23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8500 -730 0 0 {name=l344 sig_type=std_logic lab=fb23}
+C {lab_pin.sym} 8500 -670 0 0 {name=l345 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8300 -500 0 0 {name=Cwire_sample model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -530 0 0 {name=l346 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 8300 -470 0 0 {name=l347 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8500 -500 0 0 {name=Cwire_sample_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8500 -530 0 0 {name=l348 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 8500 -470 0 0 {name=l349 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8300 -300 0 0 {name=Cwire_ph2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -330 0 0 {name=l350 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 8300 -270 0 0 {name=l351 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8500 -300 0 0 {name=Cwire_ph2_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8500 -330 0 0 {name=l352 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 8500 -270 0 0 {name=l353 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8300 -100 0 0 {name=Cwire_sample_late model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -130 0 0 {name=l354 sig_type=std_logic lab=sample_late}
+C {lab_pin.sym} 8300 -70 0 0 {name=l355 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8500 -100 0 0 {name=Cwire_ph2_late model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8500 -130 0 0 {name=l356 sig_type=std_logic lab=ph2_late}
+C {lab_pin.sym} 8500 -70 0 0 {name=l357 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8300 100 0 0 {name=Cwire_gate_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 70 0 0 {name=l358 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 8300 130 0 0 {name=l359 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8500 100 0 0 {name=Cwire_data model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8500 70 0 0 {name=l360 sig_type=std_logic lab=data}
+C {lab_pin.sym} 8500 130 0 0 {name=l361 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8300 300 0 0 {name=Cwire_pbias model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 270 0 0 {name=l362 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 8300 330 0 0 {name=l363 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8500 300 0 0 {name=Cwire_ibias model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8500 270 0 0 {name=l364 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 8500 330 0 0 {name=l365 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8720 -700 0 0 {name=Cwire_delay1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 -730 0 0 {name=l366 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 8720 -670 0 0 {name=l367 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8920 -700 0 0 {name=Cwire_delay3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8920 -730 0 0 {name=l368 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 8920 -670 0 0 {name=l369 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8720 -500 0 0 {name=Cwire_delay5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 -530 0 0 {name=l370 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 8720 -470 0 0 {name=l371 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8920 -500 0 0 {name=Cwire_delay7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8920 -530 0 0 {name=l372 sig_type=std_logic lab=delay7}
+C {lab_pin.sym} 8920 -470 0 0 {name=l373 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8720 -300 0 0 {name=Cwire_delay9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 -330 0 0 {name=l374 sig_type=std_logic lab=delay9}
+C {lab_pin.sym} 8720 -270 0 0 {name=l375 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8920 -300 0 0 {name=Cwire_fb1_n model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8920 -330 0 0 {name=l376 sig_type=std_logic lab=fb1_n}
+C {lab_pin.sym} 8920 -270 0 0 {name=l377 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8720 -100 0 0 {name=Cwire_gate_mid model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 -130 0 0 {name=l378 sig_type=std_logic lab=gate_mid}
+C {lab_pin.sym} 8720 -70 0 0 {name=l379 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8920 -100 0 0 {name=Cwire_nor1_mid model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8920 -130 0 0 {name=l380 sig_type=std_logic lab=nor1_mid}
+C {lab_pin.sym} 8920 -70 0 0 {name=l381 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8720 100 0 0 {name=Cwire_nor2_mid model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 70 0 0 {name=l382 sig_type=std_logic lab=nor2_mid}
+C {lab_pin.sym} 8720 130 0 0 {name=l383 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8920 100 0 0 {name=Cwire_ph2_raw model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8920 70 0 0 {name=l384 sig_type=std_logic lab=ph2_raw}
+C {lab_pin.sym} 8920 130 0 0 {name=l385 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8920 300 0 0 {name=Cwire_top1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8920 270 0 0 {name=l388 sig_type=std_logic lab=top1}
+C {lab_pin.sym} 8920 330 0 0 {name=l389 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9140 -700 0 0 {name=Cwire_top2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -730 0 0 {name=l390 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 9140 -670 0 0 {name=l391 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9340 -700 0 0 {name=Cwire_top3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9340 -730 0 0 {name=l392 sig_type=std_logic lab=top3}
+C {lab_pin.sym} 9340 -670 0 0 {name=l393 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9140 -500 0 0 {name=Cwire_bottom1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -530 0 0 {name=l394 sig_type=std_logic lab=bottom1}
+C {lab_pin.sym} 9140 -470 0 0 {name=l395 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9340 -500 0 0 {name=Cwire_bottom2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9340 -530 0 0 {name=l396 sig_type=std_logic lab=bottom2}
+C {lab_pin.sym} 9340 -470 0 0 {name=l397 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9140 -300 0 0 {name=Cwire_bottom3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -330 0 0 {name=l398 sig_type=std_logic lab=bottom3}
+C {lab_pin.sym} 9140 -270 0 0 {name=l399 sig_type=std_logic lab=VSS}
