@@ -32,9 +32,9 @@ ccoil lfin 0 330p
 xdut vdd 0 lfin clk en toff data arbwake
 cdata data 0 100f
 
-* a looser tolerance than the block benches keeps the run short, and every decision
-* here is made on millivolts; the supply starts at 0 V, so the run starts from zero (uic)
-.option reltol=1e-3 rshunt=1e12
+* the supply starts at 0 V, so the run starts from zero (uic); looser tolerances
+* than reltol 1e-4 stopped the run with a timestep too small
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -2,9 +2,9 @@
 
 .param period=30.5176u threshold=0.4 overdrive=30m test=0
 
-* at reltol=1e-4 the kit flip-flop loses its state on quiet clock edges in
-* ngspice (seen with the cell alone), so this deck tightens it
-.option reltol=3e-5
+* some mismatch draws leave the operating point to source stepping, which
+* fails there, so the two bias lines get a starting guess
+.nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43}
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -58,6 +58,8 @@ foreach first 0.03 -0.03
     alterparam overdrive = $first
     alterparam test = $&middle
 
+    set finish = 0
+    set level = 0
     reset
     tran 1u 62u
     let finish = time[length(time)-1]

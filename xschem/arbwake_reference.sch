@@ -501,3 +501,14 @@ C {lab_pin.sym} 1820 1110 0 1 {name=l236 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 1080 0 0 {name=l237 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1820 1080 0 1 {name=l238 sig_type=std_logic lab=VSS}
 T {bgood = nor(sense_b, enb), minimum length} 1540 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 320 0 0 {name=C20
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1950 290 0 1 {name=l900 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1950 350 0 1 {name=l901 sig_type=std_logic lab=pbias}
+T {1 pF on the mirror gates, so clock kickback
+from the comparator cannot move every output} 1890 365 0 0 0.2 0.2 {}
+

@@ -30,7 +30,34 @@ microwatt budget.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor-level schematic simulations in ngspice with the kit's models. None
+comes from an extracted layout, because the comparator core is not drawn yet, and none comes from a
+model. The blanking logic runs as XSPICE gates from its synthesised netlist (doc/notes/chain-logic-convergence.md).
+Each figure names the bench that printed it, run with `signoff sim` on the schematic.
+
+| Figure | typical | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| bit errors at 5 mV | 0 | | | 0 (typical) | chain |
+| decoded byte at 5 mV (sent 0xB2) | 0xB2 | | | | chain |
+| first DATA edge after EN at 5 mV | 1.618 ms | | | at least 1.5 ms | chain |
+| supply current at 5 mV | 4.50 uA | | | at most 40 uA (typical) | chain |
+| reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup |
+| VCM | 0.469 V | 0.507 V | 0.426 V | | reference_startup |
+| amplifier loop phase margin | 80.4 deg | 81.8 deg | 78.4 deg | at least 55 deg | amplifier_loop |
+| amplifier loop crossover | 403 kHz | 288 kHz | 551 kHz | | amplifier_loop |
+| closed-loop gain at 125 kHz | 9.95 | 9.64 | 9.77 | 10 within 10% | amplifier_loop |
+| detector step at 5 mV / 10 mV | 9.33 / 34.7 mV | | | | detector_step |
+| detector carrier ripple at 5 mV | 0.29 mV | | | | detector_step |
+| averager time constant | 246 us | 294 us | 194 us | 0.25 ms within 30% | averager_step |
+| comparator offset, nominal die | COMPARATOR_NOMINAL | | | | comparator_offset |
+
+The chain figures at 5 mV come from one run of benches/chain.sp at typical with the flip-flop of
+doc/notes/comparator-flip-flop-reltol.md before its falling-edge fix. The rows at the other corners,
+at 10 mV, 3 mV and 100 mV, the comparator's 30 mismatch samples and the power-up run are judged by
+`signoff run` in CI. signoff/pending lists every row that is not met and every part that is not
+built yet.
+
+CI_TIME
 
 ## Use
 

@@ -24,7 +24,7 @@ The cell departs from the published circuit in three ways.
 
 ## Circuit
 
-IBIAS feeds a two-unit NMOS diode (units of 0.5/4 um). One unit mirrors about 145 nA into a two-unit PMOS diode, which sets pbias. Each inverter is a stack of a starving PMOS on pbias, the inverter PMOS (0.15/1 um), the inverter NMOS (2/2 um) and a starving NMOS on IBIAS. The starving NMOS is twice the size of its PMOS, so it sits in triode at the trip point. The PMOS sets the current, and the inverter settles through the NMOS transconductance instead of the starving devices' output resistance. Both bias lines carry a 10/10 um MOS capacitor, because the later stages otherwise move the first trip point through them.
+IBIAS feeds a two-unit NMOS diode (units of 0.5/4 um). The mirrors take their gate voltage (nbias) through a 0.15/10 um NMOS in triode, which with the capacitor on nbias keeps switching kicks out of the reference's high-impedance output. One unit mirrors about 145 nA into a two-unit PMOS diode, which sets pbias. Each inverter is a stack of a starving PMOS on pbias, the inverter PMOS (0.15/1 um), the inverter NMOS (2/2 um) and a starving NMOS on IBIAS. The starving NMOS is twice the size of its PMOS, so it sits in triode at the trip point. The PMOS sets the current, and the inverter settles through the NMOS transconductance instead of the starving devices' output resistance. Both bias lines (nbias and pbias) carry a 10/10 um MOS capacitor, because the later stages otherwise move the first trip point through them.
 
 C1 is ten 50 fF cap_cmim units (5.72 um square), C2 and C3 are two units each, and Cofs is one 1.25 um square (about 2.5 fF). The feedback switches are NMOS 0.3/0.13 um. The first has a dummy of half its width across its input node, whose gate rises one inverter delay after the switch opens, so the dummy takes back the channel charge and clock feedthrough that the switch releases into in1 (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4). The input switches for VSIG, VTHR and TOFF are transmission gates, and Cofs's far plate is held at VSS in phase 1.
 

@@ -1,4 +1,4 @@
-# Comparator: the kit flip-flop loses its state at reltol=1e-4
+# Comparator: the kit flip-flop loses its state
 
 ## Symptom
 
@@ -18,4 +18,4 @@ The master or slave latch of the cell flips to its other stable state in a singl
 
 ## Fix
 
-benches/comparator_offset.sp sets reltol=3e-5, at some cost in run time. Every bench that carries a kit flip-flop through a long quiet interval at the project's reltol=1e-4 can show the same fault, so the chain and power_up benches, which carry this cell's flip-flop at transistor level, must be checked for it.
+The offset bench first set reltol=3e-5. The chain, though, runs at reltol 1e-3 to keep its 4.35 ms run short, and there CMP never went high at 5 mV (chain, typical, schematic). The flip-flop is now arbwake_flop, a transmission-gate master-slave cell of the project's own sg13_lv devices with an asynchronous active-low reset made of two NOR gates, and 1 to 2 fF of wire load on each storage node. Alone, with the chain's tolerance, a 10 us supply ramp and the 32.768 kHz clock through 1 kOhm, it captured its input correctly on 18 edges at each of the three corners, quiet edges included (scratch run, schematic).
