@@ -38,9 +38,10 @@ Each figure names the bench that printed it, run with `signoff sim` on the schem
 | Figure | typical | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
 | bit errors at 5 mV | 0 | | | 0 (typical) | chain |
-| decoded byte at 5 mV (sent 0xB2) | 0xB2 | | | | chain |
-| first DATA edge after EN at 5 mV | 1.618 ms | | | at least 1.5 ms | chain |
-| supply current at 5 mV | 4.50 uA | | | at most 40 uA (typical) | chain |
+| bit errors at 10 mV | 0 | 0 | 0 | 0 | chain |
+| decoded byte at 10 mV (sent 0xB2) | 0xB2 | 0xB2 | 0xB2 | | chain |
+| first DATA edge after EN at 10 mV | 1.618 ms | 1.618 ms | 1.618 ms | at least 1.5 ms | chain |
+| supply current at 10 mV | 4.40 uA | 2.75 uA | 6.61 uA | at most 40 uA (typical) | chain |
 | reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup |
 | VCM | 0.469 V | 0.507 V | 0.426 V | | reference_startup |
 | amplifier loop phase margin | 80.4 deg | 81.8 deg | 78.4 deg | at least 55 deg | amplifier_loop |
@@ -49,13 +50,17 @@ Each figure names the bench that printed it, run with `signoff sim` on the schem
 | detector step at 5 mV / 10 mV | 9.33 / 34.7 mV | | | | detector_step |
 | detector carrier ripple at 5 mV | 0.29 mV | | | | detector_step |
 | averager time constant | 246 us | 294 us | 194 us | 0.25 ms within 30% | averager_step |
-| comparator offset, nominal die | COMPARATOR_NOMINAL | | | | comparator_offset |
+| comparator offset, nominal die, TOFF 0.1 V | 0.566 mV | | | | comparator_offset |
+| comparator offset, 22 of 30 mismatch samples | 0.53 to 0.64 mV | | | mean plus three sigma within 4 mV | comparator_offset |
+| bit errors at 3 mV (stretch) | 8 | | | 0 (typical) | chain |
 
-The chain figures at 5 mV come from one run of benches/chain.sp at typical with the flip-flop of
-doc/notes/comparator-flip-flop-reltol.md before its falling-edge fix. The rows at the other corners,
-at 10 mV, 3 mV and 100 mV, the comparator's 30 mismatch samples and the power-up run are judged by
-`signoff run` in CI. signoff/pending lists every row that is not met and every part that is not
-built yet.
+The chain figures come from the `signoff run` of `.ci/run` on a clean clone of commit 3e77c39. The
+block figures come from `signoff sim` of each bench on the same schematics, except that the
+reference's figures include its 1 pF pbias capacitor and the comparator's nominal offset was taken
+with its present flip-flop. In that run 8 of the 30 mismatch samples of comparator_offset at
+typical stopped ngspice with a timestep too small, so the offset row has no statistic yet and stands
+in signoff/pending. signoff/pending lists every row that is not met and every part that is not built
+yet.
 
 CI_TIME
 

@@ -37,16 +37,70 @@ Q, so the amplitude is the steady peak voltage across the tuned coil. CLK has 20
 
 ## Blocks
 
-BLOCKS
+| Cell | Function | Current (typical) |
+|---|---|---|
+| arbwake_reference | weak-inversion NMOS beta multiplier (K = 8, one rppd of about 314 kOhm), start-up branch, EN gating, four PMOS mirror outputs of 250 nA, VCM, bias-good flag | 1.9 uA with its outputs |
+| arbwake_amplifier | two-stage Miller amplifier, Cin = 2 pF and Cf = 0.2 pF from one cap_cmim unit, weak-inversion MOS feedback resistor with its gates from replicas | 1.4 uA |
+| arbwake_detector | source-coupled NMOS pair (4/2 um) in an isolated p-well with its bulk on the common source, 21 nA tail, Cs = 10 pF, then a 1 MOhm rppd and 10 pF pole | 0.02 uA |
+| arbwake_averager | two triode segments (0.15/50 um each) whose gate follows the larger of VSIG and VTHR through matched followers and a replica stack, 10 pF | 0.02 uA |
+| arbwake_comparator | three current-starved inverters with series capacitors, feedback switches with a dummy, input switches, Cofs from TOFF, non-overlapping phase generator, gated output into arbwake_flop | 1.3 uA |
+| arbwake_blanking | counter of 54 CLK edges behind a two-flop reset release, held while EN or the bias-good flag is low; DATA = comparator output and ready | logic |
+
+VCM sits at 0.47 V (0.43 to 0.51 V over the corners), so the averager's triode gate keeps at least
+0.33 V of headroom at 1.08 V and -40 C. The detector compares VA with VCM rather than with a
+low-passed copy of VA. VA rests on VCM plus the amplifier's offset (-1.7 to +3.3 mV over twelve
+mismatch draws), small against the pair's nUT of 36 mV.
 
 ## Comparator
 
-COMPARATOR
+The comparator is the classic three-inverter chopper comparator with series sampling capacitors
+(IEICE Knowledge Base, Group 10, Part 6, Chapter 2, section 2-7). In phase 1 (CLK high) each inverter
+is shorted to its trip point and C1 (0.5 pF) charges to VSIG less the first trip point. In phase 2
+the far plate of C1 moves to VTHR and the chain resolves the difference, so the first inverter's
+threshold error reaches the input divided by one plus its gain. It departs from the published
+circuit in three ways.
+
+| Change | Why | Measured effect (schematic, nominal die) |
+|---|---|---|
+| The inverters are current-starved, each capped by a PMOS mirrored from the reference | an inverter at its trip point otherwise draws tens of microamperes at 1.2 V | 1.30 uA for the whole cell at typical, 0.84 uA at slow_cold; auto-zero time constant 0.52, 0.60 and 0.48 us (typical, slow_cold, fast_hot) against 2.5 us |
+| The channels are long (NMOS 2/2 um) | gain at 1.2 V, since the residual offset is the first threshold error over one plus the gain | first inverter gain about 28 |
+| The input is sampled as the first feedback switch opens, and the input switch opens 22 ns later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the switch opens, after the dummy: -0.029, -0.045 and -0.055 mV, always negative, so it lowers the threshold slightly |
+
+The hold droop over the 15 us compare phase comes from the off switches' leakage and the gate
+leakage of the first inverter. It was -29 uV at typical, -7 uV at slow_cold and +43 uV at
+fast_hot (85 C), against a budget of 0.1 mV. Cofs (2.5 fF) raises the threshold by 5.08 mV per
+volt of TOFF, so the benches' TOFF of 0.1 V adds 0.51 mV. The residual offset of a nominal die,
+TOFF included, was 0.566 mV at typical, 0.527 mV at slow_cold and 0.684 mV at fast_hot
+(comparator_offset, bisection from both signs of a 30 mV overdrive).
+
+The output flip-flop is arbwake_flop, the project's own transmission-gate master-slave cell, not a
+kit cell. The kit's flip-flop lost its stored value on quiet clock edges in ngspice unless reltol was
+tightened to 3e-5 (doc/notes/comparator-flip-flop-reltol.md). The master's input gate is driven
+by a third clock inverter so that it opens only after the slave has closed, because the gated
+third-inverter output is low at the falling edge.
 
 ## Results
 
-RESULTS
+The results of the signoff runs are in the README, with the bench that printed each figure.
+The timing figures of the comparator come from scratch runs of the comparator with the reference
+attached, VSIG driven through 100 Ohm and the input within 0.6 mV of the trip point.
+
+| Event, from CLK at the pin | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| first feedback switch opens (sample) | 1.6 ns | 3.5 ns | 1.4 ns |
+| gap to the second and third switches | 11.8 ns | 12.1 ns | 11.7 ns |
+| gap to the input switch opening | 9.9 ns | 10.9 ns | 9.2 ns |
+| gap to phase 2 | 20.2 ns | 21.9 ns | 19.1 ns |
+| flip-flop data changes after its clock rises | 16.3 ns | 17.3 ns | 16.2 ns |
 
 ## Limitations
 
-LIMITATIONS
+The blanking logic is simulated as XSPICE gates from its synthesised netlist, with adc_bridge
+inputs and dac_bridge outputs, not as kit cells at transistor level. The kit flip-flops stop ngspice
+with a timestep too small during the supply ramp and at clock edges
+(doc/notes/chain-logic-convergence.md). DATA is therefore driven by the bridge, with 2 ns edges,
+rather than by a kit buffer.
+
+The comparator core is not drawn yet, so no figure comes from an extracted layout. The Python
+model of the chain, its yield and its agreement with the transistors are not built yet. These
+and every row that is not met stand in signoff/pending.
