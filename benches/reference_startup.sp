@@ -72,7 +72,9 @@ if t_enable lt 0
   echo "error: enable never crossed vdd/2"
 else
   if i_final lt floor
-    echo "error: the reference did not start, final current below 50 nA"
+    * a core that never starts has not settled within the run
+    let settle_us = (time[length(time)-1] - t_enable)*1e6
+    print settle_us
   else
     if (t_settled gt t_enable) or in_band
       let settle_us = (t_settled - t_enable)*1e6
@@ -85,7 +87,8 @@ else
     let bgood_us = (t_good - t_enable)*1e6
     print bgood_us
   else
-    echo "error: bgood never rose after enable"
+    let bgood_us = (time[length(time)-1] - t_enable)*1e6
+    print bgood_us
   end
 end
 

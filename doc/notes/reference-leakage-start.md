@@ -6,8 +6,10 @@ The planted fault tests/faults/reference_no_startup.patch disconnects the start-
 
 | Corner | settle_us | Row |
 |---|---|---|
-| typical | 18.6 | met |
-| fast_hot | 2.4 | met |
-| slow_cold | not printed, the core stays off | missed |
+| typical | 100.5 us | missed |
+| fast_hot | 9.0 us | met |
+| slow_cold | 290 us, the core stays off for the whole run | missed |
 
-At slow_cold the leakage is too small to start the core within the 300 us run. The fault is therefore caught at slow_cold only. The start-up branch must not be judged by the typical corner, and the leakage start must not be relied on, because it slows sharply as the die cools.
+These are from the reference with its 1 pF pbias capacitor. Before it, leakage started the core in 18.6 us at typical and 2.4 us at fast_hot.
+
+At slow_cold the leakage is too small to start the core within the 300 us run. The fault is caught at slow_cold, and at typical only by half a microsecond. The start-up branch must not be judged by the typical corner, and the leakage start must not be relied on, because it slows sharply as the die cools.
