@@ -53,6 +53,8 @@ Each figure names the bench that printed it, run with `signoff sim` on the schem
 | comparator offset, nominal die, TOFF 0.1 V | 0.566 mV | | | | comparator_offset |
 | comparator offset, 22 of 30 mismatch samples | 0.53 to 0.64 mV | | | mean plus three sigma within 4 mV | comparator_offset |
 | bit errors at 3 mV (stretch) | 8 | | | 0 (typical) | chain |
+| bit errors at 100 mV | | no figure, run stopped | | 0 | chain |
+| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms | power_up |
 
 The chain figures come from the `signoff run` of `.ci/run` on a clean clone of commit 3e77c39. The
 block figures come from `signoff sim` of each bench on the same schematics, except that the
@@ -62,7 +64,13 @@ typical stopped ngspice with a timestep too small, so the offset row has no stat
 in signoff/pending. signoff/pending lists every row that is not met and every part that is not built
 yet.
 
-CI_TIME
+`.ci/run` of commit 3e77c39 on a clean clone with an empty HOME, on an 8-core machine, had run for
+65 minutes without ending when this was written. The 100 mV chain runs and the planted fault were
+still ahead of it, so its wall time and verdict are not recorded here. It misses the 30 minute
+aim. Most of its CPU time goes to the 90 comparator_offset samples (3.5 to 4.5 minutes each) and the
+chain runs (about 20 minutes each at reltol 1e-4). The 100 mV and power-up figures above come from
+`signoff sim` runs of the same commit, and the reference bench's handling of a core that never
+starts changed after that commit (doc/notes/reference-settle-measure.md).
 
 ## Use
 
