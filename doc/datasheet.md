@@ -37,6 +37,8 @@ Q, so the amplitude is the steady peak voltage across the tuned coil. CLK has 20
 
 ## Blocks
 
+The currents below are each cell's own supply current at typical (schematic), from reference_startup, amplifier_loop, averager_step and the comparator's scratch runs. The detector's is its tail current.
+
 | Cell | Function | Current (typical) |
 |---|---|---|
 | arbwake_reference | weak-inversion NMOS beta multiplier (K = 8, one rppd of about 314 kOhm), start-up branch, EN gating, four PMOS mirror outputs of 250 nA, VCM, bias-good flag | 1.9 uA with its outputs |
