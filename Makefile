@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 PYTHON ?= python3
 
-.PHONY: all netlists sim test check clean
+.PHONY: all netlists sim test check phases strong stimuli crossings clean
 
 all: netlists
 
@@ -29,10 +29,46 @@ build/netlist/arbwake_comparator.spice: xschem/arbwake_flop.sch xschem/arbwake_f
 sim: netlists
 	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5
 
+# records made outside ci, each written by its target
+RECORDS := doc/records
+CLK_DELAYS := 0.0000e+00,1.9073e-06,3.8147e-06,5.7220e-06,7.6294e-06,9.5367e-06,1.1444e-05,1.3351e-05,1.5259e-05,1.7166e-05,1.9073e-05,2.0981e-05,2.2888e-05,2.4796e-05,2.6703e-05,2.8610e-05
+CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,sf,fs,slow_cold_low_passives,fast_hot_high_passives
+
+phases: netlists
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_delay=$(CLK_DELAYS) \
+		--out build/phases | tee build/phases.log
+	{ echo "# written by make phases: chain at 5 mV, typical, 16 CLK phases (schematic)"; grep '^chain ' build/phases.log; } > $(RECORDS)/phases_5mv.txt
+
+strong: netlists
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/arbwake.toml chain --corner slow_cold,fast_hot --at amplitude_mv=100 \
+		--at clk_delay=0,7.6294e-06,1.5259e-05,2.2888e-05 --out build/strong | tee build/strong.log
+	{ echo "# written by make strong: chain at 100 mV, slow_cold and fast_hot, 4 CLK phases (schematic)"; grep '^chain ' build/strong.log; } > $(RECORDS)/strong_100mv.txt
+
+stimuli: netlists
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at toff=0,0.3,0.6 \
+		--out build/stimuli/toff | tee build/stimuli.log
+	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_hz=31785,33751 --at start=1.8e-3 \
+		--out build/stimuli/clock | tee -a build/stimuli.log
+	{ echo "# written by make stimuli: chain at 5 mV, typical, TOFF 0 to 0.6 V and CLK within 3% (schematic)"; \
+		grep '^chain ' build/stimuli.log; } > $(RECORDS)/stimuli_5mv.txt
+
+crossings: netlists
+	@mkdir -p $(RECORDS)
+	signoff sim benches/crossings.toml reference_startup amplifier_loop detector_step averager_step \
+		--corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings.log
+	signoff sim benches/crossings_comparator.toml comparator_offset --corner $(CROSSINGS) --samples 1 \
+		--out build/crossings/comparator | tee -a build/crossings.log
+	{ echo "# written by make crossings: each block's shortest bench at the corner crossings (schematic)"; \
+		grep -E '^(reference_startup|amplifier_loop|detector_step|averager_step|comparator_offset) |error|void' build/crossings.log; } > $(RECORDS)/crossings.txt
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: netlists test
+	signoff run signoff/arbwake_comparator.toml
 	signoff run signoff/arbwake.toml
 
 clean:

@@ -1,41 +1,40 @@
-* arbwake_averager step response, offset, burst recovery and settling from enable
+arbwake averager: time constant, offset and recovery behind the detector
 
-vdd vdd 0 {vdd}
-ven en_source 0 pwl(0 0 10u 0 10.1u {vdd})
+vsupply vdd 0 pwl(0 0 10u {vdd})
+ven en_source 0 pwl(0 0 15u 0 15.1u {vdd})
 ren en_source en 1k
 
-* reference, other outputs into bias diodes
-xref vdd 0 en iamp idet iavg icmp vcm bgood arbwake_reference
-xamp_load iamp iamp 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
-xdet_load idet idet 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
-xcmp_load icmp icmp 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
+xreference vdd 0 en iamp idet iavg icmp vcm bgood arbwake_reference
+xload_amp iamp iamp 0 0 sg13_lv_nmos w=6u l=8u ng=12
+xload_cmp icmp icmp 0 0 sg13_lv_nmos w=6u l=8u ng=12
 xbgood_load bgood 0 cparasitic c=10f
 
-* detector stand-in
-* This source stands for the detector until the chain bench joins the two cells. It
-* rests at VCM minus the 70 mV that the detector's pair device drops at typical, and
-* drives vsig through the detector's second pole (1 MOhm, 10 pF).
-bdet det_rest 0 v = max(v(vcm) - 0.07, 0)
-vwave det_source det_rest pwl(0 0 3m 0 3.001m 10m 5m 10m 5.001m 0
-+ 7m 0 7.001m 30m 9m 30m 9.001m 0
-+ 11m 0 11.001m -30m 13m -30m 13.001m 0
-+ 15m 0 15.001m 0.35 16m 0.35 16.001m 0)
-rdet det_source vsig 1meg
-xdet_pole vsig 0 cap_cmim w=81.5u l=81.5u m=1
+* amplifier output
+* va steps in dc rather than in carrier amplitude, so the run can take long steps. The
+* detector follows a dc level as it follows a clipped carrier's peaks. A 20 mV step gives
+* the time constant, then a burst to the upper rail rings up and down with the coil's 51 us.
+vstep step 0 pwl(0 0 3000u 0 3001u 20m 5000u 20m 5001u 0)
+vkey key 0 pwl(0 0 7000u 0 7001u 1 8000u 1 8001u 0)
+renvelope key envelope 51k
+cenvelope envelope 0 1n
+bva va_source 0 v = v(vcm) + v(step) + (v(vdd) - v(vcm))*v(envelope)
+rva va_source va 10k
 
-vdd_avg vdd_avg 0 {vdd}
-xavg vdd_avg 0 iavg vsig vthr arbwake_averager
+xdetector vdd 0 idet vcm va vsig arbwake_detector
+vdd_avg vdd_avg 0 pwl(0 0 10u {vdd})
+xaverager vdd_avg 0 iavg vsig vthr arbwake_averager
+xwire_vsig vsig 0 cparasitic c=10f
 
 * comparator input: c1 in series with the first inverter, about 0.8 GOhm at 32.768 kHz
-rcmp_load vthr vsig 800meg
-xvthr_wire vthr 0 cparasitic c=20f
+rcomparator vthr vsig 800meg
+xwire_vthr vthr 0 cparasitic c=8f
 
 .control
 set num_threads=1
 save v(en) v(vdd) v(vsig) v(vthr) i(vdd_avg)
-tran 1u 17.5m 0 1u
+tran 5u 10m
 
-let half = v(vdd)[0]/2
+let half = vecmax(v(vdd))/2
 meas tran t_enable when v(en)=half rise=1
 
 * rest
@@ -57,57 +56,55 @@ end
 
 * time constants
 * Each is taken from the 50% and 86.5% points of its step, one time constant apart on
-* an exponential, so the delay of the detector pole drops out. A level that vthr never
+* an exponential, so the delay of the detector drops out. A level that vthr never
 * reaches leaves the figure unprinted.
 let ln_ratio = ln(0.5/0.1353)
+meas tran vsig_high avg v(vsig) from=4.9m to=5m
+let step_mv = (vsig_high - vsig_rest)*1e3
+print step_mv
 let span = (time gt 3m)*(time lt 5m)
-meas tran step_end avg v(vthr) from=4.95m to=5m
-let level_50 = vthr_rest + 0.5*(step_end - vthr_rest)
-let level_86 = vthr_rest + 0.8647*(step_end - vthr_rest)
+meas tran up_end avg v(vthr) from=4.9m to=5m
+let level_50 = vthr_rest + 0.5*(up_end - vthr_rest)
+let level_86 = vthr_rest + 0.8647*(up_end - vthr_rest)
 if vecmax(span*v(vthr)) gt level_86
-  meas tran step_50 when v(vthr)=level_50 rise=1 td=3m
-  meas tran step_86 when v(vthr)=level_86 rise=1 td=3m
-  let tau_us = (step_86 - step_50)/ln_ratio*1e6
+  meas tran up_50 when v(vthr)=level_50 rise=1 td=3m
+  meas tran up_86 when v(vthr)=level_86 rise=1 td=3m
+  let tau_us = (up_86 - up_50)/ln_ratio*1e6
   print tau_us
 else
-  echo "error: vthr did not follow the 10 mV step"
+  echo "error: vthr did not follow the step up"
 end
 
-let span = (time gt 7m)*(time lt 9m)
-meas tran up_start avg v(vthr) from=6.9m to=7m
-meas tran up_end avg v(vthr) from=8.95m to=9m
-let level_50 = up_start + 0.5*(up_end - up_start)
-let level_86 = up_start + 0.8647*(up_end - up_start)
-if vecmax(span*v(vthr)) gt level_86
-  meas tran up_50 when v(vthr)=level_50 rise=1 td=7m
-  meas tran up_86 when v(vthr)=level_86 rise=1 td=7m
-  let tau_up30_us = (up_86 - up_50)/ln_ratio*1e6
-  print tau_up30_us
-else
-  echo "error: vthr did not follow the +30 mV step"
-end
-
-let span = (time gt 11m)*(time lt 13m)
-meas tran down_start avg v(vthr) from=10.9m to=11m
-meas tran down_end avg v(vthr) from=12.95m to=13m
-let level_50 = down_start + 0.5*(down_end - down_start)
-let level_86 = down_start + 0.8647*(down_end - down_start)
+let span = (time gt 5m)*(time lt 7m)
+meas tran down_end avg v(vthr) from=6.9m to=7m
+let level_50 = up_end + 0.5*(down_end - up_end)
+let level_86 = up_end + 0.8647*(down_end - up_end)
 if vecmin(span*v(vthr) + (1 - span)*10) lt level_86
-  meas tran down_50 when v(vthr)=level_50 fall=1 td=11m
-  meas tran down_86 when v(vthr)=level_86 fall=1 td=11m
-  let tau_down30_us = (down_86 - down_50)/ln_ratio*1e6
-  print tau_down30_us
+  meas tran down_50 when v(vthr)=level_50 fall=1 td=5m
+  meas tran down_86 when v(vthr)=level_86 fall=1 td=5m
+  let tau_down_us = (down_86 - down_50)/ln_ratio*1e6
+  print tau_down_us
 else
-  echo "error: vthr did not follow the -30 mV step"
+  echo "error: vthr did not follow the step down"
 end
 
-* recovery after the burst
-meas tran burst_rest avg v(vsig) from=14.9m to=15m
-let away = (abs(v(vthr) - burst_rest) gt 5m)*(time gt 16m)*time
-if vecmax(away) gt 17.49m
-  echo "error: vthr not back within 5 mV of rest 1.5 ms after the burst"
+* burst
+meas tran burst_rest avg v(vsig) from=6.9m to=7m
+meas tran burst_vsig max v(vsig) from=7m to=8m
+let burst_mv = (burst_vsig - burst_rest)*1e3
+print burst_mv
+let above = (v(vsig) gt v(vthr))*(time gt 8m)*time
+if vecmax(above) gt 9.99m
+  echo "error: vsig above vthr 2 ms after the burst"
 else
-  let recover_us = (vecmax(away) - 16.001m)*1e6
+  let return_us = (vecmax(above) - 8.001m)*1e6
+  print return_us
+end
+let away = (abs(v(vthr) - burst_rest) gt 5m)*(time gt 8m)*time
+if vecmax(away) gt 9.99m
+  echo "error: vthr not back within 5 mV of rest 2 ms after the burst"
+else
+  let recover_us = (vecmax(away) - 8.001m)*1e6
   print recover_us
 end
 .endc

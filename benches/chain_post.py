@@ -16,8 +16,12 @@ def main():
     print(f"errors = {result.errors}")
     print(f"first_edge_ms = {result.first_edge_ms:.4f}")
     print(f"supply_ua = {result.supply_ua:.3f}")
-    print(f"delay_us = {result.delay_us:.2f}")
-    print(f"decoded_byte = {result.byte}")
+    print(f"delay_rise_us = {result.delay_rise_us:.2f}")
+    print(f"delay_fall_us = {result.delay_fall_us:.2f}")
+    print(f"edges = {result.edges}")
+    print(f"missing = {result.missing}")
+    print(f"extra = {result.extra}")
+    print(f"decoded_byte = {result.decoded_byte}")
     print(f"sent_byte = {result.sent_byte}")
     return 0
 

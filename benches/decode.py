@@ -1,72 +1,82 @@
-"""Manchester decoder for the DATA line of a chain or power-up run.
-
-A data waveform file holds columns time, en, envelope and data (ngspice wrdata
-with a single scale and vector names). The transmitted chips are read off the
-envelope, so the decoder needs no copy of the bench's pattern.
-"""
-
 import math
+import statistics
 from dataclasses import dataclass
 
 CHIP_S = 125e-6
 PREAMBLE_BITS = 4
 DATA_BITS = 8
+MAX_LAG_S = 250e-6
+
+CHAIN_COLUMNS = ("time", "v(en)", "v(envelope)", "v(data)", "i(vsupply)", "v(clk)")
+POWER_UP_COLUMNS = ("time", "v(en)", "v(data)")
 
 
 @dataclass
 class Waveform:
     time: list
     en: list
-    envelope: list
     data: list
+    envelope: list = None
     supply_current: list = None
+    clock: list = None
 
 
 @dataclass
 class Result:
     errors: int
+    missing: int
+    extra: int
+    edges: int
     first_edge_ms: float
-    delay_us: float
-    byte: int
-    sent_byte: int
     supply_ua: float
+    delay_rise_us: float
+    delay_fall_us: float
+    decoded_byte: int
+    sent_byte: int
 
 
 class DecodeError(Exception):
     pass
 
 
-def read_waveform(path):
-    """Read a wrdata file with a header line of vector names."""
+def read_columns(path, names):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
         raise DecodeError(f"{path} is empty")
-    names = [name.lower() for name in lines[0]]
-    columns = {}
-    for wanted, aliases in {"time": ("time",), "en": ("v(en)", "en"), "envelope": ("v(envelope)", "envelope"),
-                            "data": ("v(data)", "data"), "supply": ("i(vsupply)", "vsupply#branch")}.items():
-        found = [names.index(alias) for alias in aliases if alias in names]
-        if found:
-            columns[wanted] = found[0]
-        elif wanted != "supply":
-            raise DecodeError(f"{path} has no column {wanted} (columns: {' '.join(names)})")
+    header = [name.lower() for name in lines[0]]
+    for name in names:
+        if header.count(name) != 1:
+            raise DecodeError(f"{path} has {header.count(name)} columns {name} (columns: {' '.join(header)})")
+
     rows = []
     for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise DecodeError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
         try:
-            rows.append([float(word) for word in words])
+            values = [float(word) for word in words]
         except ValueError:
             raise DecodeError(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != len(names):
-            raise DecodeError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        if not all(math.isfinite(value) for value in values):
+            raise DecodeError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
     if len(rows) < 2:
         raise DecodeError(f"{path} holds no waveform")
-    table = list(zip(*rows))
-    time = list(table[columns["time"]])
+
+    table = dict(zip(header, (list(column) for column in zip(*rows))))
+    time = table[header[0]]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise DecodeError(f"{path}: time runs backwards")
-    supply = list(table[columns["supply"]]) if "supply" in columns else None
-    return Waveform(time, list(table[columns["en"]]), list(table[columns["envelope"]]), list(table[columns["data"]]), supply)
+    return {name: table[name] for name in names}
+
+
+def read_waveform(path, names=CHAIN_COLUMNS):
+    if names[0] != "time":
+        raise ValueError("the first column must be time")
+    columns = read_columns(path, names)
+    return Waveform(columns["time"], columns["v(en)"], columns["v(data)"], columns.get("v(envelope)"),
+                    columns.get("i(vsupply)"), columns.get("v(clk)"))
 
 
 def crossings(time, values, level):
@@ -78,6 +88,10 @@ def crossings(time, values, level):
             share = before / (before - after)
             found.append((time[index - 1] + share * (time[index] - time[index - 1]), 1 if after >= 0 else -1))
     return found
+
+
+def rising(time, values, level):
+    return [when for when, direction in crossings(time, values, level) if direction > 0]
 
 
 def level_at(time, values, when):
@@ -96,25 +110,42 @@ def level_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
+def logic_threshold(wave):
+    """Half the supply, taken from the high level of EN."""
+    return 0.5 * max(max(wave.en), 1e-3)
+
+
 def enable_time(wave):
-    rising = [when for when, direction in crossings(wave.time, wave.en, 0.5 * max(wave.en)) if direction > 0]
-    if not rising:
+    edges = rising(wave.time, wave.en, logic_threshold(wave))
+    if not edges:
         raise DecodeError("EN never rises")
-    return rising[0]
+    return edges[0]
 
 
-def pattern_start(wave):
-    """The first rising edge of the envelope: the first chip of the preamble."""
-    rising = [when for when, direction in crossings(wave.time, wave.envelope, 0.5 * max(wave.envelope)) if direction > 0]
-    if not rising:
-        raise DecodeError("the envelope never rises, so no pattern was sent")
-    return rising[0]
+def clock_period(wave):
+    if wave.clock is None:
+        raise DecodeError("the run has no CLK column")
+    edges = rising(wave.time, wave.clock, 0.5 * max(wave.clock))
+    if len(edges) < 2:
+        raise DecodeError("CLK has fewer than two rising edges")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
-def sent_chips(wave, start, count):
-    """The chips that were sent, read at the centre of each chip of the envelope."""
+def sent_chips(wave):
+    """The start of the pattern and its chips, read off the envelope at each chip centre."""
+    if wave.envelope is None:
+        raise DecodeError("the run has no envelope column")
     high = 0.5 * max(wave.envelope)
-    return [int(level_at(wave.time, wave.envelope, start + (index + 0.5) * CHIP_S) > high) for index in range(count)]
+    edges = rising(wave.time, wave.envelope, high) if high > 0 else []
+    if not edges:
+        raise DecodeError("the envelope never rises, so no pattern was sent")
+    start = edges[0]
+    count = 2 * (PREAMBLE_BITS + DATA_BITS)
+    chips = [int(level_at(wave.time, wave.envelope, start + (index + 0.5) * CHIP_S) > high) for index in range(count)]
+    bits = bits_of(chips)
+    if None in bits or bits[:PREAMBLE_BITS] != [1] * PREAMBLE_BITS:
+        raise DecodeError(f"the envelope is not a preamble of ones and a Manchester byte: chips {chips}")
+    return start, chips
 
 
 def bits_of(chips):
@@ -122,32 +153,50 @@ def bits_of(chips):
     return [{(1, 0): 1, (0, 1): 0}.get(pair) for pair in zip(chips[0::2], chips[1::2])]
 
 
+def byte_of(bits):
+    return sum((bit or 0) << (len(bits) - 1 - index) for index, bit in enumerate(bits))
+
+
 def chip_boundaries(chips, start):
-    """[(time, direction)] at every chip boundary where the sent level changes."""
-    edges, previous = [], 0
-    for index, chip in enumerate(chips):
+    """[(time, direction)] at every change of the sent level, the fall after the last chip included."""
+    boundaries, previous = [], 0
+    for index, chip in enumerate(chips + [0]):
         if chip != previous:
-            edges.append((start + index * CHIP_S, 1 if chip else -1))
+            boundaries.append((start + index * CHIP_S, 1 if chip else -1))
         previous = chip
-    return edges
+    return boundaries
 
 
-def recover_delay(data_edges, boundaries, window_end):
-    """Mean lag of the DATA edges after the first (the release) behind their own sent boundary.
+def recover_delays(edges, boundaries, preamble_end):
+    """Median lag of each direction's DATA edges behind the latest sent boundary of that direction.
 
-    Each edge is matched to the latest sent boundary of its own direction that comes
-    before it; only edges up to window_end (the end of the preamble) are used.
+    Only edges whose boundary lies in the preamble count, so a long delay still finds every preamble chip.
     """
-    lags = []
-    for when, direction in data_edges[1:]:
-        if when > window_end:
-            break
-        earlier = [boundary for boundary, sense in boundaries if sense == direction and boundary <= when]
-        if earlier:
-            lags.append(when - earlier[-1])
-    if not lags:
-        return None
-    return sum(lags) / len(lags)
+    delays = {}
+    for direction in (1, -1):
+        starts = [when for when, sense in boundaries if sense == direction]
+        lags = []
+        for when, sense in edges:
+            earlier = [boundary for boundary in starts if boundary <= when]
+            if sense == direction and earlier and earlier[-1] < preamble_end and when - earlier[-1] <= MAX_LAG_S:
+                lags.append(when - earlier[-1])
+        delays[direction] = statistics.median(lags) if lags else None
+    return delays
+
+
+def match_edges(edges, boundaries, delays, tolerance):
+    """Pair edges with the boundaries they answer, nearest first; returns (missing, extra)."""
+    expected = [(when + delays[direction], direction) for when, direction in boundaries if delays[direction] is not None]
+    pairs = sorted((abs(edge - target), edge_index, target_index)
+                   for edge_index, (edge, sense) in enumerate(edges)
+                   for target_index, (target, direction) in enumerate(expected)
+                   if sense == direction and abs(edge - target) <= tolerance)
+    used_edges, used_targets = set(), set()
+    for _, edge_index, target_index in pairs:
+        if edge_index not in used_edges and target_index not in used_targets:
+            used_edges.add(edge_index)
+            used_targets.add(target_index)
+    return len(boundaries) - len(used_targets), len(edges) - len(used_edges)
 
 
 def mean_current(time, current, start, end):
@@ -160,40 +209,59 @@ def mean_current(time, current, start, end):
 
 
 def decode(wave):
-    en = enable_time(wave)
-    high = 0.5 * max(max(wave.en), 1e-3)
-    data_edges = crossings(wave.time, wave.data, high)
-    start = pattern_start(wave)
-    chips = sent_chips(wave, start, 2 * (PREAMBLE_BITS + DATA_BITS))
-    sent = bits_of(chips)
-    if None in sent or sent[:PREAMBLE_BITS] != [1] * PREAMBLE_BITS:
-        raise DecodeError(f"the envelope is not a preamble of ones and a Manchester byte: chips {chips}")
-    data_start = start + 2 * PREAMBLE_BITS * CHIP_S
-    data_end = data_start + 2 * DATA_BITS * CHIP_S
-    delay = recover_delay(data_edges, chip_boundaries(chips, start), data_start)
+    if wave.supply_current is None:
+        raise DecodeError("the run has no supply current column")
+    period = clock_period(wave)
+    enable = enable_time(wave)
+    start, chips = sent_chips(wave)
+    boundaries = chip_boundaries(chips, start)
+    end = start + len(chips) * CHIP_S
+    if wave.time[-1] < boundaries[-1][0] + MAX_LAG_S + period:
+        raise DecodeError(f"the run ends at {wave.time[-1] * 1e3:.4f} ms, before the last chip can reach DATA")
 
-    received = [None] * DATA_BITS
-    if delay is not None:
-        for bit in range(DATA_BITS):
-            centres = [data_start + (2 * bit + half + 0.5) * CHIP_S + delay for half in (0, 1)]
-            if centres[-1] > wave.time[-1]:
-                break
-            pair = tuple(int(level_at(wave.time, wave.data, centre) > high) for centre in centres)
-            received[bit] = {(1, 0): 1, (0, 1): 0}.get(pair)
+    # the first edge after EN and ahead of the pattern is the blanking's release, not a chip
+    edges = crossings(wave.time, wave.data, logic_threshold(wave))
+    first_boundary = boundaries[0][0]
+    release = next((edge for edge in edges if edge[0] > enable), None)
+    if release is not None and release[0] >= first_boundary:
+        release = None
+    early = [edge for edge in edges if edge[0] < first_boundary and edge is not release]
+    judged = [edge for edge in edges if edge[0] >= first_boundary]
 
-    wanted = sent[PREAMBLE_BITS:]
-    errors = sum(got != want for got, want in zip(received, wanted))
-    byte = sum((bit or 0) << (DATA_BITS - 1 - index) for index, bit in enumerate(received))
-    sent_byte = sum(bit << (DATA_BITS - 1 - index) for index, bit in enumerate(wanted))
-    first = (data_edges[0][0] - en) * 1e3 if data_edges else math.nan
-    supply = math.nan
-    if wave.supply_current is not None:
-        # the source's branch current flows into its plus node, so the supply delivers its negative
-        supply = -mean_current(wave.time, wave.supply_current, data_start, min(data_end, wave.time[-1])) * 1e6
-    return Result(errors, first, math.nan if delay is None else delay * 1e6, byte, sent_byte, supply)
+    delays = recover_delays(judged, boundaries, start + 2 * PREAMBLE_BITS * CHIP_S)
+    known = [delay for delay in delays.values() if delay is not None]
+
+    # a line whose two delays average a chip or more has slipped against the pattern (a whole
+    # line one chip late recovers as a longer delay), so none of its edges is matched
+    usable = delays
+    if len(known) == 2 and sum(known) / 2 >= CHIP_S:
+        usable = {1: None, -1: None}
+    missing, extra = match_edges(judged, boundaries, usable, period)
+    extra += len(early)
+
+    shift = sum(known) / len(known) if known else 0.0
+    threshold = logic_threshold(wave)
+    received = [int(level_at(wave.time, wave.data, start + (index + 0.5) * CHIP_S + shift) > threshold)
+                for index in range(len(chips))]
+
+    # the source's branch current flows into its plus node, so the supply delivers its negative
+    supply = -mean_current(wave.time, wave.supply_current, start, end) * 1e6
+
+    return Result(
+        errors=missing + extra,
+        missing=missing,
+        extra=extra,
+        edges=len(edges) - (release is not None),
+        first_edge_ms=(edges[0][0] - enable) * 1e3 if edges else math.nan,
+        supply_ua=supply,
+        delay_rise_us=math.nan if delays[1] is None else delays[1] * 1e6,
+        delay_fall_us=math.nan if delays[-1] is None else delays[-1] * 1e6,
+        decoded_byte=byte_of(bits_of(received)[PREAMBLE_BITS:]),
+        sent_byte=byte_of(bits_of(chips)[PREAMBLE_BITS:]),
+    )
 
 
 def first_edge_ms(wave):
     """Time from EN rising to the first DATA edge, in ms; nan if DATA never moves."""
-    edges = crossings(wave.time, wave.data, 0.5 * max(max(wave.en), 1e-3))
+    edges = crossings(wave.time, wave.data, logic_threshold(wave))
     return (edges[0][0] - enable_time(wave)) * 1e3 if edges else math.nan

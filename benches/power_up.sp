@@ -2,6 +2,10 @@ arbwake power-up: enable tied to the supply as it rises, carrier keyed
 
 .include ../spice/arbwake.spice
 
+* The logic reads EN as high from the first instant and its flip-flops start in
+* the state that releases earliest, so only the bias-good flag can hold DATA low.
+.param enable_low=-1 enable_high=-0.5
+
 * supply, ramped in 10 us
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
@@ -33,6 +37,7 @@ cdata data 0 100f
 set num_threads=1
 save v(en) v(envelope) v(data) i(vsupply)
 tran 0.5u 2.3m 0 0.5u uic
+rusage time totiter accept rejected
 set wr_singlescale
 set wr_vecnames
 wrdata data.txt v(en) v(envelope) v(data) i(vsupply)

@@ -108,3 +108,21 @@ Cases from a second review
      - Not built yet. The model must draw at least 1000 dies a corner, with gain, detector and offset
        spreads fitted to block mismatch simulations at that corner, and count packets over all of
        them. The case stands in signoff/pending with the model.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every block as transistors and the chain decoding at every corner, was
+reviewed by readers who took one part each (the comparator, the front end and bias, the
+verification and its cost). They read the netlists, benches and run folders and ran short scratch
+benches. Each fault was shown with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by

@@ -19,8 +19,11 @@ GATES = {
     "$_ORNOT_": ("d_or", ["A", "B"], True),
 }
 GATE_DELAYS = "rise_delay=100p fall_delay=100p"
+
+# Flip-flops start at one, the state that releases the blanking earliest, because
+# kit flip-flops power up in any state and only the resets may hold them.
 DELAYS = {
-    "d_dff": "clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p",
+    "d_dff": "clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p ic=1",
     "d_pullup": "",
     "d_pulldown": "",
 }

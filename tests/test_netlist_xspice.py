@@ -33,6 +33,7 @@ def test_flip_flop_reset_is_active_low_and_clock_is_c():
     cells = {"ff": {"type": "$_DFF_PN0_", "connections": {"D": [2], "C": [4], "R": [3], "Q": [5]}}}
     text = netlist_xspice.to_xspice(module(cells), "top")
     assert "a0 n2 n4 NULL ~n3 n5 NULL xd_dff" in text
+    assert "ic=1" in next(line for line in text.splitlines() if line.startswith(".model xd_dff"))
 
 
 def test_constant_input_gets_a_tie_cell():

@@ -76,7 +76,7 @@ C {lab_pin.sym} -20 -560 0 0 {name=l19 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -560 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {long l, weak inversion} -60 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M6
-l=19u
+l=18u
 w=1u
 ng=1
 m=1

@@ -118,3 +118,91 @@ C=3f
 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l28 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 2600 30 0 1 {name=l29 sig_type=std_logic lab=VSS}
+T {release} -20 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M5
+l=2u
+w=64u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l31 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 430 0 1 {name=l32 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 20 400 0 1 {name=l33 sig_type=std_logic lab=knee}
+T {sixteen pair fingers on one tail, knee nUT ln 8 above the rest of vdet} -60 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M6
+l=8u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 370 0 1 {name=l34 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 280 400 0 0 {name=l35 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 320 430 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 400 0 1 {name=l37 sig_type=std_logic lab=VSS}
+T {same finger as the tail} 240 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 600 400 0 0 {name=D2
+model=isolbox
+l=44u
+w=10u
+spiceprefix=X
+}
+C {lab_pin.sym} 600 340 0 1 {name=l38 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 600 400 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 460 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {replica well, bulk on its source like the pair} 520 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M7
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 370 0 1 {name=l41 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 880 400 0 0 {name=l42 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 920 430 0 1 {name=l43 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 920 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {one finger against 96 and the knee, about 0.3 nA at rest} 840 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M8
+l=2u
+w=48u
+ng=96
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 370 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 1220 430 0 1 {name=l47 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1220 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {takes the release current until vdet passes the knee} 1140 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M9
+l=8u
+w=5u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 370 0 1 {name=l49 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1480 400 0 0 {name=l50 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1520 430 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {ten tail fingers, 210 nA, vdet falls near 11 mV/us} 1440 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=C5
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 1 {name=l53 sig_type=std_logic lab=knee}
+C {lab_pin.sym} 1800 430 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=C6
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {lab_pin.sym} 2000 370 0 1 {name=l55 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 2000 430 0 1 {name=l56 sig_type=std_logic lab=VSS}

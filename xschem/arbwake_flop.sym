@@ -23,6 +23,9 @@ T {D} -75 12 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=CLK dir=in}
 T {CLK} -75 52 0 0 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=CLKB dir=in}
+T {CLKB} 75 52 0 1 0.2 0.2 {}
 L 4 80 -20 100 -20 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=RESETB dir=in}
 T {RESETB} 75 -28 0 1 0.2 0.2 {}
