@@ -3,11 +3,12 @@
 .param period=30.5176u threshold=0.4 overdrive=30m
 
 * some mismatch draws leave the operating point to source stepping, which
-* fails there, so the two bias lines and the three inverters get a starting
+* fails there, so the bias lines and the three inverters get a starting
 * guess; the plain Newton start is skipped because its failure, though
 * rescued by gmin stepping, is reported again when the transient first pauses
 .option noopiter
-.nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
+.nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.pbias1)={vdd-0.43}
++ v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -50,102 +51,174 @@ save v(cmp) v(vdd)
 
 * one transient, one decision a clock. The transient pauses 2 us into each
 * phase 1, reads the decision that just ended and sets vsig for the next one.
-* The first decision, from the operating point, is the first +30 mV one.
-* Every test decision follows a set decision: +30 mV (pos), -30 mV (neg), or
-* the last values found above and below the threshold by pos, so that the
-* decision before is marginal (after_high, after_low).
+* A test decision of pos follows a +30 mV decision, one of neg a -30 mV one.
+* One of after_high or after_low follows a decision near the threshold that
+* went high or low: another test, or else the end of the pos bracket on
+* that side, moved out a bracket further each time it went the other way.
+* The first decision, from the operating point, is +30 mV.
 let period = 30.5176e-6
 let threshold = 0.4
 let span = 4.5e-3
-let low = vector(4)
-let high = vector(4)
-let first_low = vector(4)
-let first_high = vector(4)
-let steps = vector(4)
-let widened = vector(4)
-let result = vector(4)
+let low = 0*vector(4)
+let high = 0*vector(4)
+let first_low = 0*vector(4)
+let first_high = 0*vector(4)
+let steps = 0*vector(4)
+let widened = 0*vector(4)
+let result = 0*vector(4)
+let tries = 0*vector(4)
+let probe = 0*vector(4)
 
 * pos starts on -0.5 to 2 mV, where every corner's nominal offset lies
 let low[0] = -0.5e-3
 let high[0] = 2e-3
 let first_low[0] = low[0]
 let first_high[0] = high[0]
-let steps[0] = 5
+let steps[0] = 4
 let search = 0
-let stage = 1
-let clock = 1
+let owner = -1
 let test = 0
+let done = 0
+let failed = 0
+let clock = 1
 let next = period + 2e-6
 
 * the step is held to 0.5 us as in the chain: with 1 us steps through a
 * quiet phase 1, some runs stopped on the next CLK edge with a timestep too small
 stop when time > $&next
 tran 1u 2m 0 0.5u
-while search < 4
+while done = 0
   let level = v(cmp)[length(v(cmp))-1]/v(vdd)[length(v(vdd))-1]
 
+  * a transient that stopped short ends the searches
+  if time[length(time)-1] < next
+    let failed = 1
+    let done = 1
+  end
+
   * score the test decision that just ended
-  if stage = 2
+  if owner >= 0
+    let hit = 0
     if level > 0.5
-      let high[search] = test
+      let hit = 1
+    end
+    if probe[owner] = 0
+      if hit = 1
+        let high[owner] = test
+      else
+        let low[owner] = test
+      end
+      let steps[owner] = steps[owner] - 1
+
+      * if every test went the same way, the untested end of the first
+      * bracket is tried once; where it goes the same way too, the search
+      * goes on beyond it, out to the span
+      if steps[owner] = 0
+        if widened[owner] = 0
+          if low[owner] = first_low[owner]
+            let probe[owner] = -1
+            let steps[owner] = 1
+          end
+          if high[owner] = first_high[owner]
+            let probe[owner] = 1
+            let steps[owner] = 1
+          end
+          let widened[owner] = 1
+        end
+      end
     else
-      let low[search] = test
+      let steps[owner] = 0
+      if probe[owner] = 1
+        if hit = 0
+          let low[owner] = first_high[owner]
+          let high[owner] = span
+          let steps[owner] = 6
+        end
+      else
+        if hit = 1
+          let high[owner] = first_low[owner]
+          let low[owner] = -span
+          let steps[owner] = 6
+        end
+      end
+      let probe[owner] = 0
     end
-    let steps[search] = steps[search] - 1
-    let stage = 0
-  end
-
-  * a search that never moved one end of its first bracket goes on beyond
-  * that end, out to the span, once
-  if steps[search] = 0
-    if widened[search] = 0
-      if low[search] = first_low[search]
-        let high[search] = low[search]
-        let low[search] = -span
-        let steps[search] = 6
-      end
-      if high[search] = first_high[search]
-        let low[search] = high[search]
-        let high[search] = span
-        let steps[search] = 6
-      end
-      let widened[search] = 1
+    if steps[owner] = 0
+      let result[owner] = (low[owner] + high[owner])/2
     end
   end
 
-  * the other searches start two steps of pos wide around its result
-  if steps[search] = 0
-    let result[search] = (low[search] + high[search])/2
-    let search = search + 1
-    if search < 4
+  * the others start two steps of pos wide around its result
+  if search < 2
+    if steps[search] = 0
+      let search = search + 1
       let width = high[0] - low[0]
-      let low[search] = result[0] - width
-      let high[search] = result[0] + width
-      let first_low[search] = low[search]
-      let first_high[search] = high[search]
-      let steps[search] = 2
+      let first = search
+      let last = search
+      if search = 2
+        let last = 3
+      end
+      while first <= last
+        let low[first] = result[0] - width
+        let high[first] = result[0] + width
+        let first_low[first] = low[first]
+        let first_high[first] = high[first]
+        let steps[first] = 2
+        let first = first + 1
+      end
     end
   end
 
-  * next decision: the set one, then the test
-  if search < 4
-    if stage = 0
+  * next decision
+  if search < 2
+    if owner < 0
+      let owner = search
+      let test = (low[search] + high[search])/2
+      if probe[search] = 1
+        let test = first_high[search]
+      end
+      if probe[search] = -1
+        let test = first_low[search]
+      end
+      let value = test
+    else
+      let owner = -1
       let value = 0.03
       if search = 1
         let value = -0.03
       end
-      if search = 2
-        let value = high[0]
-      end
-      if search = 3
-        let value = low[0]
-      end
     end
-    if stage = 1
-      let test = (low[search] + high[search])/2
+  else
+    let side = 3
+    if level > 0.5
+      let side = 2
+    end
+    if steps[side] > 0
+      let owner = side
+      let test = (low[side] + high[side])/2
+      if probe[side] = 1
+        let test = first_high[side]
+      end
+      if probe[side] = -1
+        let test = first_low[side]
+      end
       let value = test
+    else
+      let owner = -1
+      let side = 5 - side
+      let width = high[0] - low[0]
+      let value = low[0] - tries[side]*width
+      if side = 2
+        let value = high[0] + tries[side]*width
+      end
+      let tries[side] = tries[side] + 1
+      if steps[side] = 0
+        let done = 1
+      end
     end
-    let stage = stage + 1
+  end
+
+  if done = 0
     let source = threshold + value
     alter vsig dc = $&source
     let clock = clock + 1
@@ -157,11 +230,15 @@ while search < 4
 end
 rusage time totiter accept rejected
 
-let offset_pos_mv = 1000*result[0]
-let offset_neg_mv = 1000*result[1]
-let offset_after_high_mv = 1000*result[2]
-let offset_after_low_mv = 1000*result[3]
-print offset_pos_mv offset_neg_mv offset_after_high_mv offset_after_low_mv
+if failed > 0
+  echo "error: a transient stopped before the decision"
+else
+  let offset_pos_mv = 1000*result[0]
+  let offset_neg_mv = 1000*result[1]
+  let offset_after_high_mv = 1000*result[2]
+  let offset_after_low_mv = 1000*result[3]
+  print offset_pos_mv offset_neg_mv offset_after_high_mv offset_after_low_mv
+end
 .endc
 
 .end

@@ -3,7 +3,8 @@
 .param period=30.5176u threshold=0.4 near=0.6m
 
 .option noopiter
-.nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
+.nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.pbias1)={vdd-0.43}
++ v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -44,8 +45,8 @@ ccmp cmp 0 10f
 
 .control
 save v(clk) v(vdd) v(cmp) v(xcmp.in1) v(xcmp.clk_buf) v(xcmp.fb1) v(xcmp.fb1_b) v(xcmp.fb23)
-+ v(xcmp.sample) v(xcmp.sample_b) v(xcmp.ph2) v(xcmp.ph2_b) v(xcmp.data)
-+ v(xcmp.xflop.slave) v(xcmp.pbias) v(xcmp.nbias)
++ v(xcmp.sample) v(xcmp.sample_b) v(xcmp.ph2) v(xcmp.ph2_b)
++ v(xcmp.xflop.slave) v(xcmp.pbias) v(xcmp.nbias) v(xcmp.pbias1) v(xcmp.nbias1)
 tran 1u 142u 0 0.5u
 let p = 30.5176e-6
 let half = vdd[0]/2
@@ -80,11 +81,11 @@ meas tran ph2_b_10 when v(xcmp.ph2_b)=low rise=1 td=$&td_rise
 meas tran fb1_on when v(xcmp.fb1)=half rise=1 td=$&td_rise
 meas tran sample_on when v(xcmp.sample)=half rise=1 td=$&td_rise
 meas tran sample_b_on when v(xcmp.sample_b)=half fall=1 td=$&td_rise
-meas tran data_fall when v(xcmp.data)=half fall=1 td=$&td_rise
+meas tran ph2_50_fall when v(xcmp.ph2)=half fall=1 td=$&td_rise
 let gap_fb1_on_ns = 1e9*(fb1_on - ph2_10)
 let gap_sample_on_ns = 1e9*(sample_on - ph2_10)
 let gap_sample_b_on_ns = 1e9*(sample_b_on - ph2_b_10)
-let hold_ns = 1e9*(data_fall - clk_buf_50)
+let hold_ns = 1e9*(ph2_50_fall - clk_buf_50)
 let flop_clock_ns = 1e9*(clk_buf_50 - clk_rise)
 
 * auto-zero of the first inverter after a decision at the rail: the time from
@@ -117,11 +118,18 @@ let switches_uv = 1e6*((in1_without_toff - in1_end)/gain + near)
 let droop_uv = 1e6*(in1_late - in1_early)/gain
 let parts_uv = toff_uv + switches_uv + droop_uv
 
-* bias lines over phase 2 of the measured decision
+* bias lines over phase 2 of the measured decision, the first inverter's own
+* and those of the second and third
+meas tran pbias1_early find v(xcmp.pbias1) at=$&early
+meas tran pbias1_late find v(xcmp.pbias1) at=$&late
+meas tran nbias1_early find v(xcmp.nbias1) at=$&early
+meas tran nbias1_late find v(xcmp.nbias1) at=$&late
 meas tran pbias_early find v(xcmp.pbias) at=$&early
 meas tran pbias_late find v(xcmp.pbias) at=$&late
 meas tran nbias_early find v(xcmp.nbias) at=$&early
 meas tran nbias_late find v(xcmp.nbias) at=$&late
+let pbias1_drift_uv = 1e6*(pbias1_late - pbias1_early)
+let nbias1_drift_uv = 1e6*(nbias1_late - nbias1_early)
 let pbias_drift_uv = 1e6*(pbias_late - pbias_early)
 let nbias_drift_uv = 1e6*(nbias_late - nbias_early)
 
@@ -136,7 +144,7 @@ let slave_droop_mv = 1e3*(slave_end - slave_start)
 print sample_ns gap_fb23_ns gap_sample_ns gap_ph2_ns gap_ph2_b_ns
 print gap_fb1_on_ns gap_sample_on_ns gap_sample_b_on_ns hold_ns flop_clock_ns
 print settle_us gain toff_uv switches_uv droop_uv parts_uv
-print pbias_drift_uv nbias_drift_uv
+print pbias1_drift_uv nbias1_drift_uv pbias_drift_uv nbias_drift_uv
 print slave_droop_mv
 .endc
 

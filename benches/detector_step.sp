@@ -67,6 +67,28 @@ print strong_chip1_us strong_chip3_us strong_chip5_us strong_chip11_us strong_be
 meas tran strong_vsig_max max v(vsig) from=2900u to=4550u
 meas tran strong_vthr_max max v(vthr) from=2900u to=4550u
 
+* preamble crossings, from each chip start
+meas tran on1 when v(vsig)=v(vthr) rise=1 from=2900u
+meas tran on2 when v(vsig)=v(vthr) rise=1 from=3150u
+meas tran on3 when v(vsig)=v(vthr) rise=1 from=3400u
+meas tran on4 when v(vsig)=v(vthr) rise=1 from=3650u
+meas tran off1 when v(vsig)=v(vthr) fall=1 from=3025u
+meas tran off2 when v(vsig)=v(vthr) fall=1 from=3275u
+meas tran off3 when v(vsig)=v(vthr) fall=1 from=3525u
+meas tran off4 when v(vsig)=v(vthr) fall=1 from=3775u
+let on1_us = (on1-2900u)*1e6
+let on2_us = (on2-3150u)*1e6
+let on3_us = (on3-3400u)*1e6
+let on4_us = (on4-3650u)*1e6
+let off1_us = (off1-3025u)*1e6
+let off2_us = (off2-3275u)*1e6
+let off3_us = (off3-3525u)*1e6
+let off4_us = (off4-3775u)*1e6
+let first_on_early_us = (on2_us+on3_us+on4_us)/3 - on1_us
+let first_off_late_us = off1_us - (off2_us+off3_us+off4_us)/3
+print on1_us on2_us on3_us on4_us off1_us off2_us off3_us off4_us
+print first_on_early_us first_off_late_us
+
 * steepest fall over one carrier period, vsig against the upper envelope of va
 let peak = min(v(vdd), v(vcm) + v(envelope))
 let chips = time gt 2900u

@@ -36,7 +36,7 @@ cdata data 0 100f
 .control
 set num_threads=1
 save v(en) v(envelope) v(data) i(vsupply)
-tran 0.5u 2.3m 0 0.5u uic
+tran 0.5u 2.0m 0 0.5u uic
 rusage time totiter accept rejected
 set wr_singlescale
 set wr_vecnames

@@ -126,3 +126,84 @@ benches. Each fault was shown with a failing case.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - The decoder read two instants a bit and scored only the data byte. A DATA line right only in
+       the clock interval that holds each sampling instant, one with a wrong clock-long pulse in
+       every chip, and one held low until 2.0 ms all scored 0 errors.
+     - every errors row can pass falsely
+     - The pattern starts after the blanking has released. Every DATA edge is judged against the
+       sent boundaries of its own direction plus that direction's delay, recovered apart from the
+       preamble, within one CLK period. Missing and extra edges both count, over all 12 bits.
+     - tests/test_decode.py (the three broken lines, unequal delays in both orders); every errors
+       row.
+   * - D2
+     - The XSPICE flip-flops started at 0 and EN read low during the supply ramp, so a logic
+       without bias_good in its reset still passed power_up. DATA and RESETB came from dac_bridge
+       outputs at the corner's nominal supply.
+     - R7 uncovered
+     - The flip-flops start at 1, the state that releases earliest, and power_up presents EN as high
+       from the first instant. DATA and RESETB are driven by kit buffers at transistor level from
+       VDD.
+     - power_up (power_up_first_edge). The logic with bias_good dropped gave 0.015 ms against 1.6324
+       ms (doc/notes/power-up-reset.md).
+   * - D3
+     - One signoff run made 109 ngspice runs and took about 500 CPU-minutes.
+     - CI killed on 2 cores
+     - comparator_offset makes all its decisions in one transient. The phase generator has fewer
+       transitions. The chain was profiled (doc/notes/chain-profile.md).
+     - The CPU column of the README and the wall time of .ci/run. The chain is still over its 6
+       CPU-minute budget (signoff/pending).
+   * - D4
+     - At 100 mV only the detector's tail discharged Cs when the carrier stopped, so single off
+       chips stayed below VTHR for 0 to 86 us of 125 us at slow_cold.
+     - errors_100mv depends on clock phase
+     - A release pair on the detector's output pulls vdet down with 210 nA once it is 64 mV above
+       rest. averager_step is driven from the real detector.
+     - detector_step (strong_below_us 112, 98 and 114 us); errors_100mv.
+   * - D5
+     - At slow_cold and 100 mV the chain stopped at 1.897 ms, 9 ns after a falling CLK edge, with
+       VSIG at 0.817 V and VTHR at 0.731 V on 1.08 V.
+     - run voided at the top of the input range
+     - The comparator's offset was run over VTHR from 0.1 to 0.85 V at slow_cold and fast_hot, and
+       the latch and bias faults below were fixed.
+     - errors_100mv at slow_cold; doc/notes/chain-100mv-timestep.md.
+   * - D6
+     - The README held the averager time constant and the closed-loop gain to limits that no row
+       read.
+     - figures unguarded
+     - Project rows at every corner.
+     - averager_time_constant (175 to 325 us), closed_loop_gain (9 to 11).
+   * - D7
+     - The worse-of-two offset and the reference's settle rule were picked inside the decks, with no
+       tests.
+     - a factor of 2 or a sign slip passes
+     - Both picks are post scripts (benches/offset_post.py, benches/reference_post.py).
+     - tests/test_offset_post.py, tests/test_reference_post.py (known answers, both orders,
+       missing and garbled inputs).
+   * - D8
+     - The datasheet's comparator figures came from scratch runs of an older circuit.
+     - the document claimed more than was run
+     - benches/comparator_timing.sp prints the auto-zero time constant, the injection step and the
+       droop at every corner, and comparator_offset prints the decisions after marginal ones.
+     - doc/notes/comparator-design.md and the datasheet cite those runs.
+   * - D9
+     - CMP changed inside phase 2 when a marginal decision resolved late. One decision after a
+       marginal one was wrong by 1.8 mV.
+     - spurious DATA edges
+     - The output flip-flop has no latch loop closed while its input can move (the solver accepted a
+       latch in its other state). The first inverter has its own bias lines, so the later stages no
+       longer move its trip point.
+     - every errors row, edge by edge; comparator_offset's offset_after_high_mv and
+       offset_after_low_mv.
+   * - D10
+     - 28 of 30 comparator_offset samples at slow_cold and 8 of 30 at typical stopped with a
+       timestep too small.
+     - no statistic at the worst corner
+     - The same two fixes as D9.
+     - comparator_offset/schematic at every corner, 30 samples each.
+   * - D11
+     - With the CLK shifted by half a period the chain decoded 0xA0 at 5 mV. Other CLK phases, a 3%
+       fast CLK and TOFF at 0 V stopped ngspice, and TOFF at 0.3 V gave 5 errors.
+     - errors_5mv held at one phase only
+     - CLK rate, CLK phase and TOFF are knobs of the chain deck, and make targets sweep them.
+     - make phases, make stimuli (doc/records/).

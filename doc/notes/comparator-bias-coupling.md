@@ -11,3 +11,5 @@ All three inverters are starved from the same two bias lines, IBIAS and pbias, w
 ## Fix
 
 The bias units were shrunk to 0.5/4 um, which cuts the coupled channel area by four, and both bias lines got a 10/10 um MOS capacitor (to VDD for pbias, to VSS for the NMOS gate line). The NMOS gate line was later also separated from IBIAS by a long NMOS in triode, so the kicks no longer reach the reference either. With either capacitor alone the decisions were already correct to within 0.5 mV. A nominal die now shows an offset of 0.57 mV at typical, of which 0.51 mV is the share of TOFF.
+
+The decoupling alone was later found short at slow_cold, and the first inverter now has bias lines of its own (comparator-bias-split.md).

@@ -21,3 +21,5 @@ The master or slave latch of the cell flips to its other stable state in a singl
 The offset bench first set reltol=3e-5. The chain, though, runs at reltol 1e-3 to keep its 4.35 ms run short, and there CMP never went high at 5 mV (chain, typical, schematic). The flip-flop is now arbwake_flop, a transmission-gate master-slave cell of the project's own sg13_lv devices with an asynchronous active-low reset made of two NOR gates, and 1 to 2 fF of wire load on each storage node. Alone, with the chain's tolerance, a 10 us supply ramp and the 32.768 kHz clock through 1 kOhm, it captured its input correctly on 18 edges at each of the three corners, quiet edges included (scratch run, schematic).
 
 The first version of arbwake_flop drove its master's input gate from the same clock pair as the slave's. At the falling edge of CLK the master then opened one inverter delay before the slave closed, and the comparator's gated output, which is low in phase 1, reached Q. In a chain run at typical (reltol 5e-4, schematic) CMP fell for 0.3 us at CLK falling edges. The master's input gate now takes a third clock inverter, so it opens only as the slave closes. Alone, the fixed cell held across falling edges at typical and fast_hot (scratch run with the data valid only while CLK is low). The full chain runs at 5 mV and 10 mV of the .ci/run of commit 3e77c39 used the fixed cell and decoded without errors.
+
+The third clock inverter did not end the upsets: the same cell still changed Q inside phase 2 in the chain, and the cause turned out to be the solver, not the clocking (comparator-latch-solver.md). arbwake_flop has since been redrawn with no latch loop closed while its input moves.

@@ -10,4 +10,4 @@ With EN tied high, the operating point has to find the reference's running state
 
 ## Fix
 
-The deck gives the two bias lines a starting guess, .nodeset at 0.27 V for icmp and VDD minus 0.43 V for the cell's pbias, both near their values at every corner. With it the failing draw converged by dynamic gmin stepping, and the nominal result did not change. The pbias net must keep its label in the drawn layout, because the deck reaches it by name.
+The deck gives the bias lines a starting guess, .nodeset at 0.27 V for icmp and VDD minus 0.43 V for the cell's pbias, both near their values at every corner. With it the failing draw converged by dynamic gmin stepping, and the nominal result did not change. The present decks also set pbias1 and the three inverter inputs (0.28 V), and skip the plain Newton start (.option noopiter), whose failure would otherwise be reported again when the transient first pauses. The nets pbias, pbias1 and in1 to in3 must keep their labels in the drawn layout, because the decks reach them by name.
