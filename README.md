@@ -30,47 +30,60 @@ microwatt budget.
 
 ## Results
 
-All figures are from transistor-level schematic simulations in ngspice with the kit's models. None
-comes from an extracted layout, because the comparator core is not drawn yet, and none comes from a
-model. The blanking logic runs as XSPICE gates from its synthesised netlist (doc/notes/chain-logic-convergence.md).
-Each figure names the bench that printed it, run with `signoff sim` on the schematic.
+Every figure below comes from a transistor-level schematic simulation in ngspice with the kit's
+models. None comes from an extracted layout, because the comparator core is not drawn yet, and
+none from a model, which is not built yet. The blanking logic runs as XSPICE gates from its
+synthesised netlist, with kit buffers at transistor level driving DATA and the comparator's
+RESETB (doc/notes/chain-logic-convergence.md). Unless a row says otherwise, the figures come from
+the `signoff run` of `.ci/run` on a clean clone of commit d158791 with an empty HOME.
 
-| Figure | typical | slow_cold | fast_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| bit errors at 5 mV | 0 | | | 0 (typical) | chain |
-| bit errors at 10 mV | 0 | 0 | 0 | 0 | chain |
-| decoded byte at 10 mV (sent 0xB2) | 0xB2 | 0xB2 | 0xB2 | | chain |
-| first DATA edge after EN at 10 mV | 1.618 ms | 1.618 ms | 1.618 ms | at least 1.5 ms | chain |
-| supply current at 10 mV | 4.40 uA | 2.75 uA | 6.61 uA | at most 40 uA (typical) | chain |
-| reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup |
-| VCM | 0.469 V | 0.507 V | 0.426 V | | reference_startup |
-| amplifier loop phase margin | 80.4 deg | 81.8 deg | 78.4 deg | at least 55 deg | amplifier_loop |
-| amplifier loop crossover | 403 kHz | 288 kHz | 551 kHz | | amplifier_loop |
-| closed-loop gain at 125 kHz | 9.95 | 9.64 | 9.77 | 10 within 10% | amplifier_loop |
-| detector step at 5 mV / 10 mV | 9.33 / 34.7 mV | | | | detector_step |
-| detector carrier ripple at 5 mV | 0.29 mV | | | | detector_step |
-| averager time constant | 246 us | 294 us | 194 us | 0.25 ms within 30% | averager_step |
-| comparator offset, nominal die, TOFF 0.1 V | 0.566 mV | | | | comparator_offset |
-| comparator offset, 22 of 30 mismatch samples | 0.53 to 0.64 mV | | | mean plus three sigma within 4 mV | comparator_offset |
-| bit errors at 3 mV (stretch) | 8 | | | 0 (typical) | chain |
-| bit errors at 100 mV | | no figure, run stopped | | 0 | chain |
-| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms | power_up |
+| Figure | typical | slow_cold | fast_hot | Limit | Bench | Seconds a run |
+|---|---|---|---|---|---|---|
+| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | 1140 |
+| bit errors at 10 mV, every edge judged | 4 | 4 | 0 | 0 | chain | 1149 to 1172 |
+| bit errors at 100 mV, every edge judged | | 2 | 2 | 0 (project row) | chain | 1223, 1227 |
+| bit errors at 3 mV (stretch) | 12 | | | 0 (typical) | chain | 1126 |
+| DATA delay at 10 mV, rising / falling | 80.7 / 77.8 us | 93.1 / 108.3 us | 80.7 / 77.8 us | | chain | |
+| DATA delay at 5 mV, rising / falling | 105.4 / 77.8 us | | | | chain | |
+| first DATA edge after EN at 10 mV (the first chip) | 1.735 ms | 1.735 ms | 1.735 ms | at least 1.5 ms | chain | |
+| supply current at 10 mV | 4.81 uA | 2.98 uA | 7.19 uA | at most 40 uA (typical) | chain | |
+| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | 356 to 513 |
+| comparator offset, 30 mismatch samples, mean plus three sigma | 0.777 mV | 0.583 mV (27 samples) | 0.852 mV | within 4 mV | comparator_offset | 5 to 82 |
+| reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup | about 13 |
+| amplifier loop phase margin | 80.4 deg | 81.8 deg | 78.4 deg | at least 55 deg | amplifier_loop | about 4 |
+| closed-loop gain at 125 kHz | 9.95 | 9.64 | 9.77 | 9 to 11 (project row) | amplifier_loop | |
+| averager time constant, from the detector | 243 us | 285 us | 195 us | 175 to 325 us (project row) | averager_step | 3 to 7 |
+| detector step at 5 mV / 10 mV | 9.22 / 34.1 mV | 11.74 / 41.4 mV | 7.61 / 29.0 mV | | detector_step | 31 to 39 |
+| detector carrier ripple at 5 mV | 0.29 mV | 0.20 mV | 0.44 mV | | detector_step | |
 
-The chain figures come from the `signoff run` of `.ci/run` on a clean clone of commit 3e77c39. The
-block figures come from `signoff sim` of each bench on the same schematics, except that the
-reference's figures include its 1 pF pbias capacitor and the comparator's nominal offset was taken
-with its present flip-flop. In that run 8 of the 30 mismatch samples of comparator_offset at
-typical stopped ngspice with a timestep too small, so the offset row has no statistic yet and stands
-in signoff/pending. signoff/pending lists every row that is not met and every part that is not built
-yet.
+The seconds are ngspice's "Total analysis time" of each run in that `.ci/run`, which shared the
+8-core machine with other simulations, so they read high. The short benches print none, and their
+seconds are those of single `signoff sim` runs of the same cells. The detector figures come from
+`signoff sim` of detector_step, which has no row and does not run in `.ci/run`.
 
-`.ci/run` of commit 3e77c39 on a clean clone with an empty HOME, on an 8-core machine, had run for
-65 minutes without ending when this was written. The 100 mV chain runs and the planted fault were
-still ahead of it, so its wall time and verdict are not recorded here. It misses the 30 minute
-aim. Most of its CPU time goes to the 90 comparator_offset samples (3.5 to 4.5 minutes each) and the
-chain runs (about 20 minutes each at reltol 1e-4). The 100 mV and power-up figures above come from
-`signoff sim` runs of the same commit, and the reference bench's handling of a core that never
-starts changed after that commit (doc/notes/reference-settle-measure.md).
+At slow_cold 3 of the 30 comparator_offset samples stopped ngspice with a timestep too small, so
+that item is open. errors_10mv at typical and slow_cold and errors_100mv are missed with every DATA
+edge judged: single edges stray up to 46 us from their boundary plus the median delay, against a
+window of one CLK period. Each of these stands in signoff/pending with its attempts.
+
+`.ci/run` of commit d158791 took 33.7 minutes of wall time and 186.6 CPU-minutes of user time on
+the 8-core machine, and ended in SIGNOFF FAIL, because errors_10mv was not yet in signoff/pending.
+The pending list now holds it, and nothing else was changed in the circuits or benches since.
+
+Spot runs of the chain at 5 mV typical with other stimuli that the specification allows, each
+one `signoff sim` run, are in doc/records/stimuli_5mv.txt: CLK shifted by half a period gave 2
+errors, CLK 3% fast 4 errors, and TOFF at 0.3 V 4 errors. The 16-phase sweep (`make phases`) was
+not run on the present circuit.
+
+## Views
+
+| View | State in the last `signoff run` |
+|---|---|
+| schematic (xschem leaf cells, spice/arbwake.spice above them) | netlisted, simulated at every corner |
+| schematic simulation | arbwake: FAIL before the pending row for errors_10mv; arbwake_comparator: OPEN |
+| layout, DRC, LVS, extracted simulation | not drawn yet (N/A) |
+| model | not built yet |
+| routed logic | not built yet |
 
 ## Use
 
@@ -78,6 +91,10 @@ starts changed after that commit (doc/notes/reference-settle-measure.md).
 |---|---|
 | `make sim` | netlists every cell and runs the chain bench at the typical corner at 5 mV, printing the decoded byte, the bit errors and the first data edge |
 | `make check` | netlists, runs the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
+| `make phases` | the chain at 5 mV, typical, at 16 CLK phases, recorded in doc/records/phases_5mv.txt (outside CI) |
+| `make strong` | the chain at 100 mV, slow_cold and fast_hot, at 4 CLK phases, recorded in doc/records/strong_100mv.txt (outside CI) |
+| `make stimuli` | the chain at 5 mV, typical, with TOFF from 0 to 0.6 V and CLK 3% slow and fast, recorded in doc/records/stimuli_5mv.txt (outside CI) |
+| `make crossings` | each block's shortest bench at the corner crossings (benches/crossings*.toml), recorded in doc/records/crossings.txt (outside CI) |
 
 `make check` is the test command. Its last line is the sign-off verdict, and only a last line of
 SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, stand in
@@ -88,7 +105,7 @@ signoff/pending, which CI prints before it starts.
 The flow needs these, all on PATH: xschem (netlists), ngspice 45 with the kit's OSDI models,
 Yosys with read_slang (the blanking logic), GNU make, Python 3 with pytest, and `signoff`, the
 project's sign-off tool, which runs the benches at every corner and judges each figure against
-signoff/arbwake.limits.toml. The kit is IHP SG13G2 under `$PDK_ROOT`. `.ci/run` installs what is
+signoff/arbwake.limits.toml and signoff/arbwake_comparator.limits.toml. The kit is IHP SG13G2 under `$PDK_ROOT`. `.ci/run` installs what is
 missing and works with an empty HOME.
 
 ## Layout of the repository
@@ -102,4 +119,5 @@ missing and works with an empty HOME.
 | benches/ | ngspice testbenches and the chain's decoder |
 | signoff/ | the specification table, the configuration and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults/) and project-written inputs (tests/cases/) |
+| doc/records/ | results of the make targets that run outside CI, each file naming its command |
 | doc/ | datasheet, design review, notes on design failures |

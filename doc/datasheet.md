@@ -43,7 +43,7 @@ The currents below are each cell's own supply current at typical (schematic), fr
 |---|---|---|
 | arbwake_reference | weak-inversion NMOS beta multiplier (K = 8, one rppd of about 314 kOhm), start-up branch, EN gating, four PMOS mirror outputs of 250 nA, VCM, bias-good flag | 1.9 uA with its outputs |
 | arbwake_amplifier | two-stage Miller amplifier, Cin = 2 pF and Cf = 0.2 pF from one cap_cmim unit, weak-inversion MOS feedback resistor with its gates from replicas | 1.4 uA |
-| arbwake_detector | source-coupled NMOS pair (4/2 um) in an isolated p-well with its bulk on the common source, 21 nA tail, Cs = 10 pF, then a 1 MOhm rppd and 10 pF pole | 0.02 uA |
+| arbwake_detector | source-coupled NMOS pair (4/2 um) in an isolated p-well with its bulk on the common source, 21 nA tail, Cs = 10 pF, a release pair that discharges Cs with 210 nA once it is 64 mV above rest, then a 1 MOhm rppd and 10 pF pole | 0.25 uA (doc/notes/detector-strong-carrier-release.md) |
 | arbwake_averager | two triode segments (0.15/50 um each) whose gate follows the larger of VSIG and VTHR through matched followers and a replica stack, 10 pF | 0.02 uA |
 | arbwake_comparator | three current-starved inverters with series capacitors, feedback switches with a dummy, input switches, Cofs from TOFF, non-overlapping phase generator, gated output into arbwake_flop | 1.3 uA |
 | arbwake_blanking | counter of 54 CLK edges behind a two-flop reset release, held while EN or the bias-good flag is low; DATA = comparator output and ready | logic |
@@ -54,6 +54,13 @@ low-passed copy of VA. VA rests on VCM plus the amplifier's offset (-1.7 to +3.3
 mismatch draws), small against the pair's nUT of 36 mV.
 
 ## Comparator
+
+The figures in this section and the timing table under Results were taken on the first circuit.
+The phase generator, the output flip-flop and the first inverter's bias lines have changed since
+(doc/notes/comparator-latch-solver.md, doc/notes/comparator-bias-split.md), and the offset of the
+present circuit over mismatch is in the README. benches/comparator_timing.sp prints the auto-zero
+time constant, the injection step and the droop of the present circuit, but its figures are not
+carried into this document yet.
 
 The comparator is the classic three-inverter chopper comparator with series sampling capacitors
 (IEICE Knowledge Base, Group 10, Part 6, Chapter 2, section 2-7). In phase 1 (CLK high) each inverter
@@ -75,11 +82,11 @@ volt of TOFF, so the benches' TOFF of 0.1 V adds 0.51 mV. The residual offset of
 TOFF included, was 0.566 mV at typical, 0.527 mV at slow_cold and 0.684 mV at fast_hot
 (comparator_offset, bisection from both signs of a 30 mV overdrive).
 
-The output flip-flop is arbwake_flop, the project's own transmission-gate master-slave cell, not a
-kit cell. The kit's flip-flop lost its stored value on quiet clock edges in ngspice unless reltol was
-tightened to 3e-5 (doc/notes/comparator-flip-flop-reltol.md). The master's input gate is driven
-by a third clock inverter so that it opens only after the slave has closed, because the gated
-third-inverter output is low at the falling edge.
+The output flip-flop is arbwake_flop, the project's own master-slave cell, not a kit cell. Its
+master is a transmission gate onto a 50 fF node and its slave holds its level on 0.1 pF through
+CLK low, with no latch loop closed while its input can move, because ngspice accepted a closed
+latch in its other state when a neighbouring node crossed mid-rail
+(doc/notes/comparator-latch-solver.md).
 
 ## Results
 
@@ -100,8 +107,8 @@ attached, VSIG driven through 100 Ohm and the input within 0.6 mV of the trip po
 The blanking logic is simulated as XSPICE gates from its synthesised netlist, with adc_bridge
 inputs and dac_bridge outputs, not as kit cells at transistor level. The kit flip-flops stop ngspice
 with a timestep too small during the supply ramp and at clock edges
-(doc/notes/chain-logic-convergence.md). DATA is therefore driven by the bridge, with 2 ns edges,
-rather than by a kit buffer.
+(doc/notes/chain-logic-convergence.md). The bridges drive DATA and the comparator's RESETB
+through kit buffers (sg13g2_buf_2 and sg13g2_buf_1) at transistor level on VDD.
 
 The comparator core is not drawn yet, so no figure comes from an extracted layout. The Python
 model of the chain, its yield and its agreement with the transistors are not built yet. These

@@ -17,3 +17,17 @@ One chain run at typical and 5 mV (signoff sim of commit c047eb4, schematic, 4.3
 | accepted points elsewhere, per 0.5 us | about 3.9 (a 130 ns step) |
 
 About 700 of the 1,000 points of each CLK period sit within 100 ns of its two edges. At the falling edge the phase generator's ten long-channel inverters switch one after another over 60 ns, and at the rising edge the output flip-flop and the XSPICE logic follow. Between edges the step is set by the 125 kHz carrier (about 60 points a carrier period). Nearly one step in three was rejected. Where the rejected steps fall was not recorded.
+
+## Present circuit
+
+The phase generator now has fewer and sharper transitions and the output flip-flop no closed latch loop (comparator-latch-solver.md). A chain run at typical and 5 mV (5.0 ms simulated, pattern from 1.7 ms) then took 1431 s, 156,371 accepted and 69,698 rejected time points. About 230 points sit within 50 ns of each rising CLK edge and 210 of each falling one. The comparator with the reference alone makes only about 290 points a CLK period, so most of the rest belong to the other blocks and to the slowly resolving decisions of the quiet time before the pattern, when VSIG and VTHR lie within a millivolt.
+
+ngspice prints "Reducing trtol to 1 for xspice 'A' devices": the XSPICE logic cuts the truncation-error tolerance to a seventh of its default for the whole circuit. Two runs tried it back.
+
+| Setting | Result (typical, 5 mV, same netlists) |
+|---|---|
+| trtol 1 (as run in sign-off) | 1431 s, 0 errors |
+| xtrtol=7 | stopped at 0.899 ms, timestep too small on the averager's isolbox junction (dinner), 114 s to that point |
+| xtrtol=2 | 1294 s, 125,047 accepted and 55,186 rejected points, 0 errors |
+
+The 10% of xtrtol=2 did not justify a tolerance change, which would have needed a run to show that it moves no decision, so the chain keeps ngspice's behaviour. In the .ci/run of commit d158791 each chain run took 1126 to 1227 s of ngspice analysis time, against the budget of 6 CPU-minutes.
