@@ -35,20 +35,20 @@ models. None comes from an extracted layout, because the comparator core is not 
 none from a model, which is not built yet. The blanking logic runs as XSPICE gates from its
 synthesised netlist, with kit buffers at transistor level driving DATA and the comparator's
 RESETB (doc/notes/chain-logic-convergence.md). Unless a row says otherwise, the figures come from
-the `signoff run` of `.ci/run` on a clean clone of commit d158791 with an empty HOME.
+the `signoff run` of `.ci/run` on a clean clone of commit e3e4d32 with an empty HOME.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Bench | Seconds a run |
 |---|---|---|---|---|---|---|
-| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | 1140 |
-| bit errors at 10 mV, every edge judged | 4 | 4 | 0 | 0 | chain | 1149 to 1172 |
-| bit errors at 100 mV, every edge judged | | 2 | 2 | 0 (project row) | chain | 1223, 1227 |
-| bit errors at 3 mV (stretch) | 12 | | | 0 (typical) | chain | 1126 |
+| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | 968 |
+| bit errors at 10 mV, every edge judged | 4 | 4 | 0 | 0 | chain | 945 to 1039 |
+| bit errors at 100 mV, every edge judged | | 2 | 2 | 0 (project row) | chain | 1086, 1082 |
+| bit errors at 3 mV (stretch) | 12 | | | 0 (typical) | chain | 895 |
 | DATA delay at 10 mV, rising / falling | 80.7 / 77.8 us | 93.1 / 108.3 us | 80.7 / 77.8 us | | chain | |
 | DATA delay at 5 mV, rising / falling | 105.4 / 77.8 us | | | | chain | |
 | first DATA edge after EN at 10 mV (the first chip) | 1.735 ms | 1.735 ms | 1.735 ms | at least 1.5 ms | chain | |
 | supply current at 10 mV | 4.81 uA | 2.98 uA | 7.19 uA | at most 40 uA (typical) | chain | |
-| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | 356 to 513 |
-| comparator offset, 30 mismatch samples, mean plus three sigma | 0.777 mV | 0.583 mV (27 samples) | 0.852 mV | within 4 mV | comparator_offset | 5 to 82 |
+| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | 407 to 434 |
+| comparator offset, 30 mismatch samples, mean plus three sigma | 0.777 mV | 0.583 mV (27 samples) | 0.852 mV | within 4 mV | comparator_offset | 5 to 54 (34 mean) |
 | reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup | about 13 |
 | amplifier loop phase margin | 80.4 deg | 81.8 deg | 78.4 deg | at least 55 deg | amplifier_loop | about 4 |
 | closed-loop gain at 125 kHz | 9.95 | 9.64 | 9.77 | 9 to 11 (project row) | amplifier_loop | |
@@ -56,19 +56,21 @@ the `signoff run` of `.ci/run` on a clean clone of commit d158791 with an empty 
 | detector step at 5 mV / 10 mV | 9.22 / 34.1 mV | 11.74 / 41.4 mV | 7.61 / 29.0 mV | | detector_step | 31 to 39 |
 | detector carrier ripple at 5 mV | 0.29 mV | 0.20 mV | 0.44 mV | | detector_step | |
 
-The seconds are ngspice's "Total analysis time" of each run in that `.ci/run`, which shared the
-8-core machine with other simulations, so they read high. The short benches print none, and their
-seconds are those of single `signoff sim` runs of the same cells. The detector figures come from
-`signoff sim` of detector_step, which has no row and does not run in `.ci/run`.
+The seconds are ngspice's "Total analysis time" of each run in that `.ci/run`. The short benches
+print none, and their seconds are those of single `signoff sim` runs of the same cells. The
+detector figures come from `signoff sim` of detector_step, which has no row and does not run in
+`.ci/run`.
 
 At slow_cold 3 of the 30 comparator_offset samples stopped ngspice with a timestep too small, so
 that item is open. errors_10mv at typical and slow_cold and errors_100mv are missed with every DATA
 edge judged: single edges stray up to 46 us from their boundary plus the median delay, against a
 window of one CLK period. Each of these stands in signoff/pending with its attempts.
 
-`.ci/run` of commit d158791 took 33.7 minutes of wall time and 186.6 CPU-minutes of user time on
-the 8-core machine, and ended in SIGNOFF FAIL, because errors_10mv was not yet in signoff/pending.
-The pending list now holds it, and nothing else was changed in the circuits or benches since.
+`.ci/run` of commit e3e4d32 on a clean clone with an empty HOME, on an 8-core machine, passed
+(exit 0) in 28.8 minutes of wall time and 190.7 CPU-minutes of user time. Both configurations
+ended in SIGNOFF OPEN, with every failing item in signoff/pending. The planted start-up fault was
+caught. An earlier run of commit d158791 gave the same figures and ended in SIGNOFF FAIL only
+because errors_10mv was not yet listed.
 
 Spot runs of the chain at 5 mV typical with other stimuli that the specification allows, each
 one `signoff sim` run, are in doc/records/stimuli_5mv.txt: CLK shifted by half a period gave 2
@@ -80,7 +82,7 @@ not run on the present circuit.
 | View | State in the last `signoff run` |
 |---|---|
 | schematic (xschem leaf cells, spice/arbwake.spice above them) | netlisted, simulated at every corner |
-| schematic simulation | arbwake: FAIL before the pending row for errors_10mv; arbwake_comparator: OPEN |
+| schematic simulation | arbwake: OPEN; arbwake_comparator: OPEN |
 | layout, DRC, LVS, extracted simulation | not drawn yet (N/A) |
 | model | not built yet |
 | routed logic | not built yet |
