@@ -3,6 +3,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/arbwake_blanking.v bu
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 PYTHON ?= python3
+JOBS ?= 4
 
 .PHONY: all netlists sim test check phases strong stimuli crossings clean
 
@@ -36,30 +37,30 @@ CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,sf,fs,slow_cold_low_passives,
 
 phases: netlists
 	@mkdir -p $(RECORDS)
-	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_delay=$(CLK_DELAYS) \
+	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_delay=$(CLK_DELAYS) \
 		--out build/phases | tee build/phases.log
 	{ echo "# written by make phases: chain at 5 mV, typical, 16 CLK phases (schematic)"; grep '^chain ' build/phases.log; } > $(RECORDS)/phases_5mv.txt
 
 strong: netlists
 	@mkdir -p $(RECORDS)
-	signoff sim signoff/arbwake.toml chain --corner slow_cold,fast_hot --at amplitude_mv=100 \
+	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner slow_cold,fast_hot --at amplitude_mv=100 \
 		--at clk_delay=0,7.6294e-06,1.5259e-05,2.2888e-05 --out build/strong | tee build/strong.log
 	{ echo "# written by make strong: chain at 100 mV, slow_cold and fast_hot, 4 CLK phases (schematic)"; grep '^chain ' build/strong.log; } > $(RECORDS)/strong_100mv.txt
 
 stimuli: netlists
 	@mkdir -p $(RECORDS)
-	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at toff=0,0.3,0.6 \
+	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at toff=0,0.3,0.6 \
 		--out build/stimuli/toff | tee build/stimuli.log
-	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_hz=31785,33751 --at start=1.8e-3 \
+	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_hz=31785,33751 --at start=1.8e-3 \
 		--out build/stimuli/clock | tee -a build/stimuli.log
 	{ echo "# written by make stimuli: chain at 5 mV, typical, TOFF 0 to 0.6 V and CLK within 3% (schematic)"; \
 		grep '^chain ' build/stimuli.log; } > $(RECORDS)/stimuli_5mv.txt
 
 crossings: netlists
 	@mkdir -p $(RECORDS)
-	signoff sim benches/crossings.toml reference_startup amplifier_loop detector_step averager_step \
+	signoff sim -j $(JOBS) benches/crossings.toml reference_startup amplifier_loop detector_step averager_step \
 		--corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings.log
-	signoff sim benches/crossings_comparator.toml comparator_offset --corner $(CROSSINGS) --samples 1 \
+	signoff sim -j $(JOBS) benches/crossings_comparator.toml comparator_offset --corner $(CROSSINGS) --samples 1 \
 		--out build/crossings/comparator | tee -a build/crossings.log
 	{ echo "# written by make crossings: each block's shortest bench at the corner crossings (schematic)"; \
 		grep -E '^(reference_startup|amplifier_loop|detector_step|averager_step|comparator_offset) |error|void' build/crossings.log; } > $(RECORDS)/crossings.txt

@@ -33,80 +33,12 @@ xwire_vthr vthr 0 cparasitic c=8f
 set num_threads=1
 save v(en) v(vdd) v(vsig) v(vthr) i(vdd_avg)
 tran 5u 10m
+rusage time totiter accept rejected
 
-let half = vecmax(v(vdd))/2
-meas tran t_enable when v(en)=half rise=1
-
-* rest
-meas tran vsig_rest avg v(vsig) from=2.9m to=3m
-meas tran vthr_rest avg v(vthr) from=2.9m to=3m
-meas tran supply avg i(vdd_avg) from=2.9m to=3m
-let offset_mv = (vthr_rest - vsig_rest)*1e3
-let supply_na = -supply*1e9
-print offset_mv supply_na
-
-* settling from enable
-let outside = (abs(v(vthr) - v(vsig)) gt 5m)*(time lt 3m)*time
-if vecmax(outside) gt 2.99m
-  echo "error: vthr not within 5 mV of vsig 3 ms after enable"
-else
-  let settle_us = (vecmax(outside) - t_enable)*1e6
-  print settle_us
-end
-
-* time constants
-* Each is taken from the 50% and 86.5% points of its step, one time constant apart on
-* an exponential, so the delay of the detector drops out. A level that vthr never
-* reaches leaves the figure unprinted.
-let ln_ratio = ln(0.5/0.1353)
-meas tran vsig_high avg v(vsig) from=4.9m to=5m
-let step_mv = (vsig_high - vsig_rest)*1e3
-print step_mv
-let span = (time gt 3m)*(time lt 5m)
-meas tran up_end avg v(vthr) from=4.9m to=5m
-let level_50 = vthr_rest + 0.5*(up_end - vthr_rest)
-let level_86 = vthr_rest + 0.8647*(up_end - vthr_rest)
-if vecmax(span*v(vthr)) gt level_86
-  meas tran up_50 when v(vthr)=level_50 rise=1 td=3m
-  meas tran up_86 when v(vthr)=level_86 rise=1 td=3m
-  let tau_us = (up_86 - up_50)/ln_ratio*1e6
-  print tau_us
-else
-  echo "error: vthr did not follow the step up"
-end
-
-let span = (time gt 5m)*(time lt 7m)
-meas tran down_end avg v(vthr) from=6.9m to=7m
-let level_50 = up_end + 0.5*(down_end - up_end)
-let level_86 = up_end + 0.8647*(down_end - up_end)
-if vecmin(span*v(vthr) + (1 - span)*10) lt level_86
-  meas tran down_50 when v(vthr)=level_50 fall=1 td=5m
-  meas tran down_86 when v(vthr)=level_86 fall=1 td=5m
-  let tau_down_us = (down_86 - down_50)/ln_ratio*1e6
-  print tau_down_us
-else
-  echo "error: vthr did not follow the step down"
-end
-
-* burst
-meas tran burst_rest avg v(vsig) from=6.9m to=7m
-meas tran burst_vsig max v(vsig) from=7m to=8m
-let burst_mv = (burst_vsig - burst_rest)*1e3
-print burst_mv
-let above = (v(vsig) gt v(vthr))*(time gt 8m)*time
-if vecmax(above) gt 9.99m
-  echo "error: vsig above vthr 2 ms after the burst"
-else
-  let return_us = (vecmax(above) - 8.001m)*1e6
-  print return_us
-end
-let away = (abs(v(vthr) - burst_rest) gt 5m)*(time gt 8m)*time
-if vecmax(away) gt 9.99m
-  echo "error: vthr not back within 5 mV of rest 2 ms after the burst"
-else
-  let recover_us = (vecmax(away) - 8.001m)*1e6
-  print recover_us
-end
+* the figures are taken from this file by benches/averager_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata averager.txt v(en) v(vdd) v(vsig) v(vthr) i(vdd_avg)
 .endc
 
 .end

@@ -7,6 +7,10 @@
 * guess; the plain Newton start is skipped because its failure, though
 * rescued by gmin stepping, is reported again when the transient first pauses
 .option noopiter
+
+* every node gets 1 TOhm to ground, as in the chain; two slow_cold draws stopped
+* on a quiet CLK edge without it
+.option rshunt=1e12
 .nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.pbias1)={vdd-0.43}
 + v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
 
@@ -23,6 +27,14 @@ xdet_load idet idet 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 xavg_load iavg iavg 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 xvcm_gate 0 vcm 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xbgood_load bgood 0 cparasitic c=10f
+
+* wire loads of the level above (spice/arbwake.spice) on the nets the bench
+* drives. Without them the 1 kOhm sources drive nodes of about a femtofarad,
+* and a few slow_cold runs stopped on a quiet CLK edge.
+xwire_clk clk 0 cparasitic c=20f
+xwire_en en 0 cparasitic c=10f
+xwire_icmp icmp 0 cparasitic c=5f
+xwire_reset resetb 0 cparasitic c=5f
 
 * clock starts high, so the first decision opens with a settled auto-zero
 vclk clk_source 0 pulse({vdd} 0 {period/2} 20n 20n {period/2-20n} {period})

@@ -37,70 +37,12 @@ save v(vsig) v(vthr) v(vcm) v(vdd) v(envelope)
 
 * The ripple needs steps of 0.25 us or less: at 0.5 us it reads 0.27 mV where 0.1 us gives 0.30 mV.
 tran 0.25u 4.55m 0 0.25u
+rusage time totiter accept rejected
 
-* step and ripple
-meas tran rest avg v(vsig) from=1300u to=1400u
-meas tran high_5mv avg v(vsig) from=1700u to=1800u
-meas tran swing_5mv pp v(vsig) from=1760u to=1800u
-meas tran rest_again avg v(vsig) from=2100u to=2200u
-meas tran high_10mv avg v(vsig) from=2500u to=2600u
-let step_5mv = (high_5mv-rest)*1e3
-let step_10mv = (high_10mv-rest_again)*1e3
-let ripple_5mv = swing_5mv*1e3/2
-let vsig_rest = rest
-print step_5mv step_10mv ripple_5mv vsig_rest
-
-* time below vthr in each single off chip
-* vsig stays below vthr past the end of the off chip until the carrier has rung up again,
-* so each off chip is judged together with the carrier chip after it.
-let below = v(vsig) lt v(vthr)
-meas tran chip1 integ below from=3025u to=3275u
-meas tran chip3 integ below from=3275u to=3525u
-meas tran chip5 integ below from=3525u to=3775u
-meas tran chip11 integ below from=4275u to=4525u
-let strong_chip1_us = chip1*1e6
-let strong_chip3_us = chip3*1e6
-let strong_chip5_us = chip5*1e6
-let strong_chip11_us = chip11*1e6
-let strong_below_us = min(min(chip1, chip3), min(chip5, chip11))*1e6
-print strong_chip1_us strong_chip3_us strong_chip5_us strong_chip11_us strong_below_us
-meas tran strong_vsig_max max v(vsig) from=2900u to=4550u
-meas tran strong_vthr_max max v(vthr) from=2900u to=4550u
-
-* preamble crossings, from each chip start
-meas tran on1 when v(vsig)=v(vthr) rise=1 from=2900u
-meas tran on2 when v(vsig)=v(vthr) rise=1 from=3150u
-meas tran on3 when v(vsig)=v(vthr) rise=1 from=3400u
-meas tran on4 when v(vsig)=v(vthr) rise=1 from=3650u
-meas tran off1 when v(vsig)=v(vthr) fall=1 from=3025u
-meas tran off2 when v(vsig)=v(vthr) fall=1 from=3275u
-meas tran off3 when v(vsig)=v(vthr) fall=1 from=3525u
-meas tran off4 when v(vsig)=v(vthr) fall=1 from=3775u
-let on1_us = (on1-2900u)*1e6
-let on2_us = (on2-3150u)*1e6
-let on3_us = (on3-3400u)*1e6
-let on4_us = (on4-3650u)*1e6
-let off1_us = (off1-3025u)*1e6
-let off2_us = (off2-3275u)*1e6
-let off3_us = (off3-3525u)*1e6
-let off4_us = (off4-3775u)*1e6
-let first_on_early_us = (on2_us+on3_us+on4_us)/3 - on1_us
-let first_off_late_us = off1_us - (off2_us+off3_us+off4_us)/3
-print on1_us on2_us on3_us on4_us off1_us off2_us off3_us off4_us
-print first_on_early_us first_off_late_us
-
-* steepest fall over one carrier period, vsig against the upper envelope of va
-let peak = min(v(vdd), v(vcm) + v(envelope))
-let chips = time gt 2900u
-linearize v(vsig) peak chips
-let points = length(time)
-let period = 32
-let gate = chips[period,points-1]
-let vsig_fall = v(vsig)[0,points-1-period] - v(vsig)[period,points-1]
-let peak_fall = peak[0,points-1-period] - peak[period,points-1]
-let fall_mv_per_us = vecmax(vsig_fall*gate)*1e3/8
-let envelope_mv_per_us = vecmax(peak_fall*gate)*1e3/8
-print fall_mv_per_us envelope_mv_per_us
+* the figures are taken from this file by benches/detector_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(vsig) v(vthr) v(vcm) v(vdd) v(envelope)
 .endc
 
 .end

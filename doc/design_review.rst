@@ -199,11 +199,38 @@ benches. Each fault was shown with a failing case.
      - 28 of 30 comparator_offset samples at slow_cold and 8 of 30 at typical stopped with a
        timestep too small.
      - no statistic at the worst corner
-     - The same two fixes as D9.
-     - comparator_offset/schematic at every corner, 30 samples each.
+     - The same two fixes as D9, a MOS capacitor on IBIAS inside the comparator, the level above's
+       wire loads on the nets that the bench drives, and 1 TOhm from every node to ground, as the
+       chain has (doc/notes/comparator-offset-bench-timestep.md).
+     - comparator_offset/schematic at every corner, 30 samples each, none voided.
    * - D11
      - With the CLK shifted by half a period the chain decoded 0xA0 at 5 mV. Other CLK phases, a 3%
        fast CLK and TOFF at 0 V stopped ngspice, and TOFF at 0.3 V gave 5 errors.
      - errors_5mv held at one phase only
      - CLK rate, CLK phase and TOFF are knobs of the chain deck, and make targets sweep them.
      - make phases, make stimuli (doc/records/).
+
+Found while closing the first circuit
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D12
+     - The averaged threshold rests at the idle level of vsig until the first carrier chip, while
+       the rising delay is recovered from rises that meet it halfway up the ring-up. Replayed on the
+       chain's own vsig with a threshold that is ideal from the second chip on, the first DATA rise
+       alone falls outside one CLK period at 16 of 16 phases at 10 mV typical and slow_cold and at
+       12 to 15 of 16 at 3, 5 and 100 mV.
+     - errors_10mv and errors_100mv out of reach with the planned threshold
+     - None in this circuit. No time constant of a first-order average passes (150 to 400 us). A
+       threshold at 0.45 of a 150 us average above a rest level passes every phase from 3 to 10 mV
+       but fails at 100 mV, and it needs a rest reference matched to the detector's idle output.
+     - model/threshold_replay.py on the chain runs (doc/notes/chain-edge-spread.md); both rows
+       stand in signoff/pending.

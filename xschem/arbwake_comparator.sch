@@ -1058,60 +1058,66 @@ C {lab_pin.sym} 7880 -70 0 0 {name=l323 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 7880 100 0 0 {name=Cwire_ph2_b model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 7880 70 0 0 {name=l324 sig_type=std_logic lab=ph2_b}
 C {lab_pin.sym} 7880 130 0 0 {name=l325 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 300 0 0 {name=Cwire_gate_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7880 270 0 0 {name=l326 sig_type=std_logic lab=gate_b}
+C {sg13g2_pr/cap_cpara.sym} 7880 300 0 0 {name=Cwire_CLK model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 7880 270 0 0 {name=l326 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 7880 330 0 0 {name=l327 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -700 0 0 {name=Cwire_data model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -730 0 0 {name=l328 sig_type=std_logic lab=data}
+C {sg13g2_pr/cap_cpara.sym} 8300 -700 0 0 {name=Cwire_RESETB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -730 0 0 {name=l328 sig_type=std_logic lab=RESETB}
 C {lab_pin.sym} 8300 -670 0 0 {name=l329 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -500 0 0 {name=Cwire_pbias model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -530 0 0 {name=l330 sig_type=std_logic lab=pbias}
+C {sg13g2_pr/cap_cpara.sym} 8300 -500 0 0 {name=Cwire_gate_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -530 0 0 {name=l330 sig_type=std_logic lab=gate_b}
 C {lab_pin.sym} 8300 -470 0 0 {name=l331 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -300 0 0 {name=Cwire_nbias model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -330 0 0 {name=l332 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/cap_cpara.sym} 8300 -300 0 0 {name=Cwire_data model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -330 0 0 {name=l332 sig_type=std_logic lab=data}
 C {lab_pin.sym} 8300 -270 0 0 {name=l333 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -100 0 0 {name=Cwire_pbias1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -130 0 0 {name=l334 sig_type=std_logic lab=pbias1}
+C {sg13g2_pr/cap_cpara.sym} 8300 -100 0 0 {name=Cwire_pbias model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 -130 0 0 {name=l334 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 8300 -70 0 0 {name=l335 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 100 0 0 {name=Cwire_nbias1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 70 0 0 {name=l336 sig_type=std_logic lab=nbias1}
+C {sg13g2_pr/cap_cpara.sym} 8300 100 0 0 {name=Cwire_nbias model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 70 0 0 {name=l336 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 8300 130 0 0 {name=l337 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 300 0 0 {name=Cwire_IBIAS model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 270 0 0 {name=l338 sig_type=std_logic lab=IBIAS}
+C {sg13g2_pr/cap_cpara.sym} 8300 300 0 0 {name=Cwire_pbias1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8300 270 0 0 {name=l338 sig_type=std_logic lab=pbias1}
 C {lab_pin.sym} 8300 330 0 0 {name=l339 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -700 0 0 {name=Cwire_fb1_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 -730 0 0 {name=l340 sig_type=std_logic lab=fb1_mid}
+C {sg13g2_pr/cap_cpara.sym} 8720 -700 0 0 {name=Cwire_nbias1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8720 -730 0 0 {name=l340 sig_type=std_logic lab=nbias1}
 C {lab_pin.sym} 8720 -670 0 0 {name=l341 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -500 0 0 {name=Cwire_d1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 -530 0 0 {name=l342 sig_type=std_logic lab=d1}
+C {sg13g2_pr/cap_cpara.sym} 8720 -500 0 0 {name=Cwire_IBIAS model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 8720 -530 0 0 {name=l342 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 8720 -470 0 0 {name=l343 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -300 0 0 {name=Cwire_ds model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 -330 0 0 {name=l344 sig_type=std_logic lab=ds}
+C {sg13g2_pr/cap_cpara.sym} 8720 -300 0 0 {name=Cwire_fb1_mid model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 -330 0 0 {name=l344 sig_type=std_logic lab=fb1_mid}
 C {lab_pin.sym} 8720 -270 0 0 {name=l345 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -100 0 0 {name=Cwire_dp model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 -130 0 0 {name=l346 sig_type=std_logic lab=dp}
+C {sg13g2_pr/cap_cpara.sym} 8720 -100 0 0 {name=Cwire_d1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 -130 0 0 {name=l346 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 8720 -70 0 0 {name=l347 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 100 0 0 {name=Cwire_dp_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 70 0 0 {name=l348 sig_type=std_logic lab=dp_mid}
+C {sg13g2_pr/cap_cpara.sym} 8720 100 0 0 {name=Cwire_ds model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 70 0 0 {name=l348 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 8720 130 0 0 {name=l349 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 300 0 0 {name=Cwire_gate_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 270 0 0 {name=l350 sig_type=std_logic lab=gate_mid}
+C {sg13g2_pr/cap_cpara.sym} 8720 300 0 0 {name=Cwire_dp model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 8720 270 0 0 {name=l350 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 8720 330 0 0 {name=l351 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -700 0 0 {name=Cwire_top1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -730 0 0 {name=l352 sig_type=std_logic lab=top1}
+C {sg13g2_pr/cap_cpara.sym} 9140 -700 0 0 {name=Cwire_dp_mid model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -730 0 0 {name=l352 sig_type=std_logic lab=dp_mid}
 C {lab_pin.sym} 9140 -670 0 0 {name=l353 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -500 0 0 {name=Cwire_top2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -530 0 0 {name=l354 sig_type=std_logic lab=top2}
+C {sg13g2_pr/cap_cpara.sym} 9140 -500 0 0 {name=Cwire_gate_mid model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -530 0 0 {name=l354 sig_type=std_logic lab=gate_mid}
 C {lab_pin.sym} 9140 -470 0 0 {name=l355 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -300 0 0 {name=Cwire_top3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -330 0 0 {name=l356 sig_type=std_logic lab=top3}
+C {sg13g2_pr/cap_cpara.sym} 9140 -300 0 0 {name=Cwire_top1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -330 0 0 {name=l356 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 9140 -270 0 0 {name=l357 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -100 0 0 {name=Cwire_bottom1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -130 0 0 {name=l358 sig_type=std_logic lab=bottom1}
+C {sg13g2_pr/cap_cpara.sym} 9140 -100 0 0 {name=Cwire_top2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 -130 0 0 {name=l358 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 9140 -70 0 0 {name=l359 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 100 0 0 {name=Cwire_bottom2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 70 0 0 {name=l360 sig_type=std_logic lab=bottom2}
+C {sg13g2_pr/cap_cpara.sym} 9140 100 0 0 {name=Cwire_top3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 70 0 0 {name=l360 sig_type=std_logic lab=top3}
 C {lab_pin.sym} 9140 130 0 0 {name=l361 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 300 0 0 {name=Cwire_bottom3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 270 0 0 {name=l362 sig_type=std_logic lab=bottom3}
+C {sg13g2_pr/cap_cpara.sym} 9140 300 0 0 {name=Cwire_bottom1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9140 270 0 0 {name=l362 sig_type=std_logic lab=bottom1}
 C {lab_pin.sym} 9140 330 0 0 {name=l363 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9560 -700 0 0 {name=Cwire_bottom2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9560 -730 0 0 {name=l364 sig_type=std_logic lab=bottom2}
+C {lab_pin.sym} 9560 -670 0 0 {name=l365 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 9560 -500 0 0 {name=Cwire_bottom3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 9560 -530 0 0 {name=l366 sig_type=std_logic lab=bottom3}
+C {lab_pin.sym} 9560 -470 0 0 {name=l367 sig_type=std_logic lab=VSS}

@@ -1,0 +1,202 @@
+import bisect
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import detector_post  # noqa: E402
+from decode import DecodeError  # noqa: E402
+
+HEADER = " time              v(vsig)           v(vthr)           v(vcm)            v(vdd)            v(envelope)      "
+THRESHOLD = 0.5
+ABOVE, BELOW = 0.51, 0.49
+
+# crossings of vsig through vthr (us): rising from the preamble's carrier chips, falling from its off chips
+ON_US = (2914.25, 3186.0, 3442.0, 3692.0)
+OFF_US = (3075.5, 3316.0, 3565.0, 3814.0)
+
+
+class Pwl:
+    def __init__(self, points):
+        self.times = [when for when, _ in points]
+        self.levels = [level for _, level in points]
+
+    def __call__(self, when):
+        if when <= self.times[0]:
+            return self.levels[0]
+        if when >= self.times[-1]:
+            return self.levels[-1]
+        index = bisect.bisect_right(self.times, when) - 1
+        share = (when - self.times[index]) / (self.times[index + 1] - self.times[index])
+        return self.levels[index] + share * (self.levels[index + 1] - self.levels[index])
+
+
+def signal(chip11_fall=4320.0, chip11_rise=4440.0):
+    """vsig in us and volts: 5 mV and 10 mV steps, then crossings of vthr with one steep carrier peak."""
+    points = [(0, 0.400), (1400, 0.400), (1401, 0.409), (1800, 0.409), (1801, 0.400),
+              (2000, 0.400), (2001, 0.401), (2200, 0.401), (2201, 0.435), (2600, 0.435), (2601, 0.401),
+              (2900, 0.401)]
+    edges = sorted([(when, 1) for when in ON_US[:3]] + [(when, -1) for when in OFF_US[:3]])
+    edges += [(ON_US[3], 1)]
+    for when, direction in edges:
+        points += [(when - 1, BELOW if direction > 0 else ABOVE), (when + 1, ABOVE if direction > 0 else BELOW)]
+
+    # the peak falls at 7.5 mV/us for 56 us, the steepest fall of vsig
+    points += [(3700, 0.93), (3756, 0.51)]
+    for when, direction in ((OFF_US[3], -1), (4040.0, 1), (chip11_fall, -1), (chip11_rise, 1)):
+        points += [(when - 1, BELOW if direction > 0 else ABOVE), (when + 1, ABOVE if direction > 0 else BELOW)]
+    return Pwl(points)
+
+
+def ripple(when):
+    # 0.3 mV peak at 125 kHz over five whole periods
+    return 0.3e-3 * math.sin(2 * math.pi * 125e3 * when * 1e-6) if 1760 <= when <= 1800 else 0.0
+
+
+# vthr peaks at 0.6 V in the chips and at 0.7 V well before them
+THRESHOLD_PWL = Pwl([(0, THRESHOLD), (990, THRESHOLD), (1000, 0.7), (1010, THRESHOLD),
+                     (3710, THRESHOLD), (3720, 0.6), (3730, THRESHOLD)])
+
+# The envelope falls at 30 mV/us before the chips and again while va is clipped at vdd, neither of
+# which counts. Its fall from 3100 us is 13 mV/us once vcm plus the envelope is below vdd.
+ENVELOPE = Pwl([(0, 0), (2000, 0), (2010, 0.2), (2050, 0.2), (2050 + 20 / 3, 0),
+                (2900, 0), (2950, 1.0), (3000, 1.0), (3010, 0.7), (3100, 0.7), (3140, 0.18)])
+SUPPLY = Pwl([(0, 0), (10, 1.2)])
+COMMON = 0.6
+
+
+def run(stop=4550, **shape):
+    vsig = signal(**shape)
+    corners = {when for when in vsig.times + THRESHOLD_PWL.times + ENVELOPE.times if 0 <= when <= stop}
+    times = sorted({float(when) for when in range(stop + 1)} | corners)
+    rows = [(when * 1e-6, vsig(when) + ripple(when), THRESHOLD_PWL(when), COMMON, SUPPLY(when), ENVELOPE(when))
+            for when in times]
+    return rows
+
+
+def write(folder, rows, header=HEADER):
+    lines = [header] + [" ".join(f"{value: .10e}" for value in row) + " " for row in rows]
+    (folder / "detector.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "detector_post.py")],
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def figures(done):
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def columns(rows):
+    return dict(zip(detector_post.COLUMNS, (list(column) for column in zip(*rows))))
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    return figures(run_post(write(tmp_path_factory.mktemp("known"), run())))
+
+
+def test_steps_and_ripple(known):
+    # the 10 mV step is taken from its own rest, 1 mV above the first
+    assert known["step_5mv"] == pytest.approx(9.0, abs=1e-4)
+    assert known["step_10mv"] == pytest.approx(34.0, abs=1e-4)
+    assert known["ripple_5mv"] == pytest.approx(0.3, abs=1e-4)
+    assert known["vsig_rest"] == pytest.approx(0.4, abs=1e-7)
+
+
+def test_time_below_each_off_chip(known):
+    assert known["strong_chip1_us"] == pytest.approx(3186.0 - 3075.5, abs=1e-3)
+    assert known["strong_chip3_us"] == pytest.approx(3442.0 - 3316.0, abs=1e-3)
+    assert known["strong_chip5_us"] == pytest.approx(3692.0 - 3565.0, abs=1e-3)
+    assert known["strong_chip11_us"] == pytest.approx(4440.0 - 4320.0, abs=1e-3)
+    assert known["strong_below_us"] == pytest.approx(110.5, abs=1e-3)
+
+
+def test_shortest_chip_last(tmp_path):
+    result = figures(run_post(write(tmp_path, run(chip11_fall=4360.0))))
+    assert result["strong_chip11_us"] == pytest.approx(80.0, abs=1e-3)
+    assert result["strong_below_us"] == pytest.approx(80.0, abs=1e-3)
+
+
+def test_maxima_within_the_chips(known):
+    assert known["strong_vsig_max"] == pytest.approx(0.93, abs=1e-6)
+    assert known["strong_vthr_max"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_preamble_crossings(known):
+    assert [known[f"on{number}_us"] for number in range(1, 5)] == pytest.approx([14.25, 36.0, 42.0, 42.0], abs=1e-3)
+    assert [known[f"off{number}_us"] for number in range(1, 5)] == pytest.approx([50.5, 41.0, 40.0, 39.0], abs=1e-3)
+    assert known["first_on_early_us"] == pytest.approx(40.0 - 14.25, abs=1e-3)
+    assert known["first_off_late_us"] == pytest.approx(50.5 - 40.0, abs=1e-3)
+
+
+def test_steepest_falls(known):
+    assert known["fall_mv_per_us"] == pytest.approx(7.5, abs=1e-3)
+    assert known["envelope_mv_per_us"] == pytest.approx(13.0, abs=1e-3)
+
+
+def test_time_below_interpolates_crossings():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    difference = [1.0, -1.0, -3.0, 1.0, 1.0]
+    # below from 0.5 to 2.75, windows cut inside the samples
+    assert detector_post.time_below(time, difference, 0.0, 4.0) == pytest.approx(2.25)
+    assert detector_post.time_below(time, difference, 1.5, 2.5) == pytest.approx(1.0)
+    assert detector_post.time_below(time, difference, 0.25, 1.0) == pytest.approx(0.5)
+
+
+def test_average_and_peak_to_peak_cut_the_window():
+    time, values = [0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 8.0]
+    assert detector_post.average(time, values, 0.5, 1.5) == pytest.approx((0.5 * 1.5 + 0.5 * 2.0) / 1.0)
+    assert detector_post.peak_to_peak(time, values, 0.5, 2.5) == pytest.approx(5.0 - 1.0)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(DecodeError):
+        detector_post.average([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+
+
+def test_missing_crossing_fails_its_own_group(tmp_path):
+    rows = [row[:2] + (max(row[2], row[1] + 0.01) if row[0] > 3600e-6 else row[2],) + row[3:] for row in run()]
+    done = run_post(write(tmp_path, rows))
+    assert done.returncode != 0
+    assert "error: detector_post: preamble crossings:" in done.stdout
+    assert "on4_us" not in done.stdout
+    assert "step_5mv = " in done.stdout
+
+
+def test_run_too_short_fails(tmp_path):
+    done = run_post(write(tmp_path, run(stop=4500)))
+    assert done.returncode != 0
+    assert done.stdout.startswith("error:")
+    assert " = " not in done.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout.startswith("error:")
+    assert " = " not in done.stdout
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "not a waveform\n",
+    HEADER + "\n0 0.4 0.5 0.6 1.2 0\n1e-6 0.4 garbled 0.6 1.2 0\n",
+    HEADER + "\n0 0.4 0.5 0.6 1.2 0\n1e-6 0.4 0.5 0.6 1.2\n",
+    " time v(vsig) v(vthr) v(vcm) v(vdd)\n0 0.4 0.5 0.6 1.2\n1e-6 0.4 0.5 0.6 1.2\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    (tmp_path / "detector.txt").write_text(text)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout.startswith("error:")
+    assert " = " not in done.stdout

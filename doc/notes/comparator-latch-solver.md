@@ -6,7 +6,7 @@ In the chain runs CMP changed inside phase 2 whenever a marginal decision resolv
 
 ## Cause
 
-Both come from the same solver behaviour. With second-order integration (gear, and trap as well) and the kit's PSP models, a latch whose loop is closed can be accepted in its other state in a single time point when a node next to it moves through mid-rail. The models apply no limiting to the terminal voltages within a Newton iteration, so an iterate of the moving node turns on a device that is off, the latch is thrown, and the step control does not reject the flipped point. Where the iteration does not recover, ngspice cuts the step to 1e-18 s and stops. The node it names is only the last one to miss its tolerance.
+Both come from the same solver behaviour. With second-order integration (gear, and trap as well) and the kit's PSP models, a latch whose loop is closed can be accepted in its other state in a single time point when a node next to it moves through mid-rail. The step control does not reject the flipped point. The likeliest mechanism is that the models apply no limiting to the terminal voltages within a Newton iteration, so an iterate of the moving node turns on a device that is off and throws the latch; ngspice does not report the iterations, so this was not seen directly. Where the iteration does not recover, ngspice cuts the step to 1e-18 s and stops. The node it names is only the last one to miss its tolerance.
 
 The output flip-flop had exactly this case. Its slave latch was closed all through phase 2 while the master, transparent, followed the gated output of the third inverter through its trip point. A marginal decision moves that output slowly, so the step is long when the master crosses mid-rail.
 
@@ -19,7 +19,7 @@ Scratch runs, schematic, reltol=1e-4 method=gear unless stated:
 | same with a clocked inverter in place of the gate, maxord=1 (backward Euler) | holds |
 | previous arbwake_flop alone, data from the comparator's NAND and inverter driven by a slowly resolving out3, 24 clocks, two patterns, three corners | 3 to 22 wrong or spurious Q edges a run, two runs stop with a timestep too small |
 | same flip-flop with 5 to 200 fF on every storage node | fewer edges, never none |
-| same flip-flop, maxord=1 | no spurious edge, three times the time points |
+| same flip-flop, maxord=1 | no spurious edge |
 | present arbwake_flop, same 6 runs | no spurious edge, no stop |
 | the failing slow_cold comparator_offset step (sample 2, step 8 of the first bisection), previous comparator with the present flip-flop | runs to the end and decides low, as backward Euler and reltol=1e-5 do with the previous flip-flop |
 
@@ -27,4 +27,4 @@ Scratch runs, schematic, reltol=1e-4 method=gear unless stated:
 
 The flip-flop now has no latch loop closed while its input can move. The master is a transmission gate onto a 50 fF node and is transparent through phase 2, with its keeper closed only while CLK is high, when D is held low. The slave has no keeper. It holds its level on 0.1 pF through CLK low, with a short nmos and a long pmos in its input gate for low leakage when hot. Its worst droop over CLK low is printed by comparator_timing (slave_droop_mv). Two other changes came with it: the flip-flop takes both clock phases from the comparator's buffer pair, and the master's NAND (in place of a NOR) sets the slave on reset, so the output stays low when reset ends while CLK is high.
 
-Backward Euler would also cure the flips, but it made a run of the comparator three times longer, so it was not used. The fix was checked in the runs above. It was not checked in a chain run.
+Backward Euler would also cure the flips, but it took three times the CPU on ten clocks of the comparator with the reference, so it was not used. The fix was checked in the runs above and in the mismatch runs of comparator_offset, where every stop left came within 1.4 us of a CLK edge, none late in phase 2 (comparator-quiet-edge-timestep.md). It was not checked in a chain run.

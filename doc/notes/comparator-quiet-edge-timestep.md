@@ -1,13 +1,22 @@
-# Comparator bench: a quiet CLK edge after a long step
+# Comparator bench: stops near a CLK edge
 
 ## Symptom
 
-With the present circuit and the transient's maximum step at 1 us, two nominal runs of comparator_offset at typical, with different decision sequences, stopped with a timestep too small at 564.576 us, which is the falling CLK edge of the 19th decision. The trouble was reported on the reference's nbias in one run and on its enb in the other. The circuit was at rest: the last accepted step was 0.76 us long and ended exactly on the clock source's breakpoint, and no node had moved by more than a few millivolts for microseconds.
+With the flip-flop and the bias lines mended, comparator_offset still stopped with a timestep too small on a few runs, at a CLK edge or within 1.4 us after one, with the trouble reported on the reference's nbias, pbias or enb, on icmp, on en or on clk. The circuit was at rest before the edge. In the first case examined the last accepted step was 0.76 us long and ended exactly on the clock source's breakpoint, and no node had moved by more than a few millivolts for microseconds.
 
 ## Cause
 
-Not found in the circuit. The same deck ran through when only the maximum step was lowered to 0.5 us, and when the integration was backward Euler (maxord=1), and both gave the same four offsets to the bench's 78 uV step. A rerun of the same decisions with the test values rounded to 1 nV ran through as well. The failures are therefore sensitive to the exact step sequence. The earlier notes on this bench record failures at the same kind of edge (comparator-offset-bench-timestep.md).
+Not found. Each failure is sensitive to the exact step sequence: a rerun of the same decisions with the test values rounded to 1 nV ran through, and adding one wire capacitor to the bench made one failing seed run through and moved another's stop to a different edge. Changing reltol, itl4, gmin, abstol or vntol while the transient was paused before the edge had no effect. The earlier notes on this bench record failures of the same kind at the same edges.
 
-## Fix
+## Measures
 
-comparator_offset holds the maximum step to 0.5 us, the value the chain already uses. That adds about 15 time points to a clock period of about 290. The effect on the result was checked only on the nominal typical run above (no change at the 78 uV step); the mismatch runs at the three corners, recorded in comparator-design.md, ran with it.
+Three changes, each with a reason of its own, lowered the count. The maximum step is held to 0.5 us, the value the chain already uses, which adds about 15 time points to a period of about 300. A 10/10 um MOS capacitor on IBIAS inside the comparator keeps the bias lines' kicks off the drain of the reference's output mirror. The bench carries the wire loads of the level above (20 fF on CLK, 10 fF on EN, 5 fF on icmp and RESETB), which the chain has and the bench lacked, and the comparator now carries its own estimated loads on CLK and RESETB.
+
+| Bench and circuit | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| maximum step 0.5 us | 28 of 30 ran | not run | not run |
+| and the IBIAS capacitor | 30 of 30 | 27 of 30 | 30 of 30 |
+| and the wire loads | 30 of 30 | 28 of 30 | 30 of 30 |
+| and 1 TOhm from every node to ground | 30 of 30 | 30 of 30 | 30 of 30 |
+
+The two slow_cold samples that stopped with the wire loads (seeds 11 and 21) ran through with trap integration, and seed 21 with backward Euler (maxord=1), while seed 11 stopped earlier with backward Euler. The integration method is a setting of the whole configuration, so neither was kept. Both ran through with the shunts of 1 TOhm that the chain has, and the bench keeps those (comparator-offset-bench-timestep.md gives what they move).
