@@ -60,10 +60,10 @@ crossings: netlists
 	@mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) benches/crossings.toml reference_startup amplifier_loop detector_step averager_step \
 		--corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings.log
-	signoff sim -j $(JOBS) benches/crossings_comparator.toml comparator_offset --corner $(CROSSINGS) --samples 1 \
+	signoff sim -j $(JOBS) benches/crossings_comparator.toml comparator_offset comparator_timing --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings/comparator | tee -a build/crossings.log
 	{ echo "# written by make crossings: each block's shortest bench at the corner crossings (schematic)"; \
-		grep -E '^(reference_startup|amplifier_loop|detector_step|averager_step|comparator_offset) |error|void' build/crossings.log; } > $(RECORDS)/crossings.txt
+		grep -E '^(reference_startup|amplifier_loop|detector_step|averager_step|comparator_offset|comparator_timing) |^row |error|void' build/crossings.log; } > $(RECORDS)/crossings.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

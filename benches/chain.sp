@@ -37,7 +37,9 @@ xdut vdd 0 lfin clk en toff data arbwake
 cdata data 0 100f
 
 * the supply starts at 0 V, so the run starts from zero (uic)
-.option rshunt=1e12
+* abstol is a tenth of the default because one CLK phase stopped the run in start-up on
+* the averager's isolbox, whose kit diode hides a node without capacitance behind 500 kOhm
+.option rshunt=1e12 abstol=1e-13
 .tran 0.5u {start+3.3m} 0 0.5u uic
 
 .control

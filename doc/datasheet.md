@@ -53,14 +53,36 @@ VCM sits at 0.47 V (0.43 to 0.51 V over the corners), so the averager's triode g
 low-passed copy of VA. VA rests on VCM plus the amplifier's offset (-1.7 to +3.3 mV over twelve
 mismatch draws), small against the pair's nUT of 36 mV.
 
-## Comparator
+## Receiver
 
-The figures in this section and the timing table under Results were taken on the first circuit.
-The phase generator, the output flip-flop and the first inverter's bias lines have changed since
-(doc/notes/comparator-latch-solver.md, doc/notes/comparator-bias-split.md), and the offset of the
-present circuit over mismatch is in the README. benches/comparator_timing.sp prints the auto-zero
-time constant, the injection step and the droop of the present circuit, but its figures are not
-carried into this document yet.
+DATA follows the sent chips with a delay that differs by direction, because the square law and
+the coil's 51 us ring-up make a rise slower to reach the threshold than a fall. Every DATA edge
+falls on a rising CLK edge. A receiving decoder must therefore judge DATA by its edges, allow up
+to one CLK period of jitter on each, and expect every high chip to be shortened by the difference
+of the two delays (about 28 us at 5 mV typical).
+
+| Figure (chain, schematic) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| bit errors at 5 mV, every edge judged, the bench's CLK phase | 0 | | |
+| bit errors at 10 mV | 4 | 4 | 0 |
+| bit errors at 100 mV | | 2 | 2 |
+| rising / falling delay at 5 mV | 105.4 / 77.8 us | | |
+| rising / falling delay at 10 mV | 80.8 / 77.8 us | 93.1 / 108.3 us | 80.7 / 77.8 us |
+| supply current over the pattern at 10 mV | 4.81 uA | 2.98 uA | 7.19 uA |
+
+The byte was decoded right in each of these runs. The errors are single edges that land more than
+one CLK period from their place, and they depend on the CLK phase: at 5 mV typical, 5 of 16 CLK
+phases gave no error and the others 2 or 4 (make phases, doc/records/phases_5mv.txt), and at 100
+mV 2 of 4 phases gave none at each corner (make strong). The cause is the averaged threshold,
+which rests at idle over the first chip of a packet and moves with the pattern's run lengths
+(doc/notes/chain-edge-spread.md). The sensitivity that the receiver is specified for, zero errors
+with every edge judged at every CLK phase, is therefore not met at any amplitude.
+
+TOFF raises the slicing threshold by 5.2 mV per volt. At 5 mV typical it gave 2 errors at 0 V, none
+at the benches' 0.1 V, 4 missing edges and a wrong byte at 0.3 V, and no DATA edge at all at 0.6 V
+(make stimuli, doc/records/stimuli_5mv.txt), so at 5 mV TOFF must stay near 0.1 V.
+
+## Comparator
 
 The comparator is the classic three-inverter chopper comparator with series sampling capacitors
 (IEICE Knowledge Base, Group 10, Part 6, Chapter 2, section 2-7). In phase 1 (CLK high) each inverter
@@ -69,38 +91,67 @@ the far plate of C1 moves to VTHR and the chain resolves the difference, so the 
 threshold error reaches the input divided by one plus its gain. It departs from the published
 circuit in three ways.
 
-| Change | Why | Measured effect (schematic, nominal die) |
+| Change | Why | Measured effect (schematic, nominal die; typical, slow_cold, fast_hot) |
 |---|---|---|
-| The inverters are current-starved, each capped by a PMOS mirrored from the reference | an inverter at its trip point otherwise draws tens of microamperes at 1.2 V | 1.30 uA for the whole cell at typical, 0.84 uA at slow_cold; auto-zero time constant 0.52, 0.60 and 0.48 us (typical, slow_cold, fast_hot) against 2.5 us |
-| The channels are long (NMOS 2/2 um) | gain at 1.2 V, since the residual offset is the first threshold error over one plus the gain | first inverter gain about 28 |
-| The input is sampled as the first feedback switch opens, and the input switch opens 22 ns later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the switch opens, after the dummy: -0.029, -0.045 and -0.055 mV, always negative, so it lowers the threshold slightly |
+| The inverters are current-starved, each capped by a PMOS mirrored from the reference | an inverter at its trip point otherwise draws tens of microamperes at 1.2 V | auto-zero time constant of the first inverter 0.151, 0.194 and 0.107 us against a budget of 2.5 us (comparator_timing) |
+| The channels are long (NMOS 2/2 um) | gain at 1.2 V, since the residual offset is the first threshold error over one plus the gain | first inverter gain about 28 (a scratch run of the first circuit, not repeated on the present one) |
+| The input is sampled as the first feedback switch opens, and the input switch opens 5 to 8 ns later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the first switch opens, after the dummy, referred to the input: -0.078, +0.001 and -0.165 mV against 0.3 mV, and -0.005, +0.001 and -0.079 mV for all the switches together (comparator_timing) |
 
 The hold droop over the 15 us compare phase comes from the off switches' leakage and the gate
-leakage of the first inverter. It was -29 uV at typical, -7 uV at slow_cold and +43 uV at
-fast_hot (85 C), against a budget of 0.1 mV. Cofs (2.5 fF) raises the threshold by 5.08 mV per
-volt of TOFF, so the benches' TOFF of 0.1 V adds 0.51 mV. The residual offset of a nominal die,
-TOFF included, was 0.566 mV at typical, 0.527 mV at slow_cold and 0.684 mV at fast_hot
-(comparator_offset, bisection from both signs of a 30 mV overdrive).
+leakage of the first inverter. Referred to the input it is -6 uV at typical, -7 uV at slow_cold and
++51 uV at fast_hot (85 C), against a budget of 0.1 mV (comparator_timing). Cofs (2.5 fF) raises the
+threshold by 5.16 to 5.22 mV per volt of TOFF, so the benches' TOFF of 0.1 V adds 0.52 mV.
+
+The offset of a nominal die adds up as follows (comparator_timing, the test decision 0.6 mV above
+VTHR after a -30 mV one; the bisection of comparator_offset resolves 0.078 mV).
+
+| Part, referred to the input | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| TOFF at 0.1 V | 0.516 mV | 0.517 mV | 0.522 mV |
+| every switch, first with its dummy | -0.005 mV | +0.001 mV | -0.079 mV |
+| droop over phase 2 | -0.006 mV | -0.007 mV | +0.051 mV |
+| sum | 0.505 mV | 0.511 mV | 0.494 mV |
+| comparator_offset, nominal die, worst of its four searches | 0.555 mV | 0.516 mV | 0.672 mV |
+
+At typical and slow_cold the parts account for the measured offset to within one bisection step.
+At fast_hot about 0.18 mV is not named by the parts that the bench separates.
+
+Over mismatch, comparator_offset searches the threshold after a +30 mV, a -30 mV and a marginal
+decision of either sign, and the worst of the four counts (signoff sim, schematic, 30 samples a
+corner, every sample ran).
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| offset, mean | 0.574 mV | 0.539 mV | 0.697 mV | |
+| offset, sigma | 0.044 mV | 0.020 mV | 0.032 mV | |
+| offset, mean plus three sigma | 0.708 mV | 0.598 mV | 0.791 mV | 4 mV |
+
+The sigmas are near the bisection step, so they bound the mismatch rather than resolve it. The
+offset bench shunts every node with 1 TOhm, as the chain does, which lowers the threshold by about
+0.025 mV (doc/notes/comparator-offset-bench-timestep.md). The offset stays within one bisection
+step for VTHR from 0.1 to 0.85 V at slow_cold and fast_hot (doc/notes/comparator-input-range.md).
 
 The output flip-flop is arbwake_flop, the project's own master-slave cell, not a kit cell. Its
 master is a transmission gate onto a 50 fF node and its slave holds its level on 0.1 pF through
 CLK low, with no latch loop closed while its input can move, because ngspice accepted a closed
 latch in its other state when a neighbouring node crossed mid-rail
-(doc/notes/comparator-latch-solver.md).
+(doc/notes/comparator-latch-solver.md). The slave droops by at most 62 mV over CLK low at fast_hot.
 
-## Results
+### Timing
 
-The results of the signoff runs are in the README, with the bench that printed each figure.
-The timing figures of the comparator come from scratch runs of the comparator with the reference
-attached, VSIG driven through 100 Ohm and the input within 0.6 mV of the trip point.
+From comparator_timing (signoff sim, nominal die). Times are from the 50% point of CLK at the
+pin, and each gap runs from the earlier signal at 10% (or 90%) to the later one at 50%.
 
-| Event, from CLK at the pin | typical | slow_cold | fast_hot |
+| Event | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| first feedback switch opens (sample) | 1.6 ns | 3.5 ns | 1.4 ns |
-| gap to the second and third switches | 11.8 ns | 12.1 ns | 11.7 ns |
-| gap to the input switch opening | 9.9 ns | 10.9 ns | 9.2 ns |
-| gap to phase 2 | 20.2 ns | 21.9 ns | 19.1 ns |
-| flip-flop data changes after its clock rises | 16.3 ns | 17.3 ns | 16.2 ns |
+| first feedback switch opens (sample) | 2.2 ns | 4.5 ns | 1.6 ns |
+| gap to the second and third switches | 3.0 ns | 4.2 ns | 2.4 ns |
+| gap to the input switch opening | 2.8 ns | 4.0 ns | 2.3 ns |
+| gap to phase 2 | 5.1 ns | 5.7 ns | 5.2 ns |
+| gap from the end of phase 2 to the first phase 1 switch | 7.8 ns | 7.1 ns | 6.3 ns |
+| shortest gap (row phase_gap, at least 2 ns) | 2.8 ns | 4.0 ns | 2.3 ns |
+| flip-flop clock after CLK | 1.2 ns | 3.8 ns | 0.3 ns |
+| phase 2 ends after the flip-flop clock, so D holds | 2.8 ns | 2.8 ns | 2.8 ns |
 
 ## Limitations
 
@@ -113,3 +164,9 @@ through kit buffers (sg13g2_buf_2 and sg13g2_buf_1) at transistor level on VDD.
 The comparator core is not drawn yet, so no figure comes from an extracted layout. The Python
 model of the chain, its yield and its agreement with the transistors are not built yet. These
 and every row that is not met stand in signoff/pending.
+
+The averaged threshold cannot place the first DATA rise of a packet within one CLK period of the
+later ones: replayed on the chain's own vsig, even a threshold that is ideal from the second chip
+on fails at 12 to 16 of 16 CLK phases through that edge alone (design review D12). errors_10mv,
+errors_100mv and the 16-phase sweep stand unmet for that reason. A chain run costs 12 to 15
+CPU-minutes against the budget of 6.

@@ -30,4 +30,12 @@ ngspice prints "Reducing trtol to 1 for xspice 'A' devices": the XSPICE logic cu
 | xtrtol=7 | stopped at 0.899 ms, timestep too small on the averager's isolbox junction (dinner), 114 s to that point |
 | xtrtol=2 | 1294 s, 125,047 accepted and 55,186 rejected points, 0 errors |
 
-The 10% of xtrtol=2 did not justify a tolerance change, which would have needed a run to show that it moves no decision, so the chain keeps ngspice's behaviour. In the .ci/run of commit d158791 each chain run took 1126 to 1227 s of ngspice analysis time, against the budget of 6 CPU-minutes.
+With the comparator's wire loads and a later tree, on a less loaded machine, the same comparison gave these (typical, 5 mV, signoff sim of one scratch deck each):
+
+| Setting | Result |
+|---|---|
+| trtol 1 | 785 s, 115,744 accepted points, 0 errors |
+| xtrtol=4 | 619 s, 72,907 accepted points, 0 errors, but vsig minus vthr at the CLK falling edges differs from the trtol 1 run by up to 0.45 mV |
+| xtrtol=7 | 529 s, 58,966 accepted points, 2 errors (1 missing, 1 extra), vsig minus vthr differs by up to 0.90 mV |
+
+A looser trtol moves what the comparator sees at its sampling edges by far more than the 0.05 mV that a solver setting may move a decision, so the chain keeps ngspice's behaviour. In the .ci/run of commit d158791 each chain run took 1126 to 1227 s of ngspice analysis time, against the budget of 6 CPU-minutes.

@@ -1,0 +1,15 @@
+# Chain: a start-up stop on the averager's isolbox
+
+## Symptom
+
+In make phases (doc/records/phases_5mv.txt), the chain at 5 mV typical with the CLK 17.2 us later than the bench's own phase stopped at 98.2 us with a timestep too small, trouble on `xdut.xaverager.xd1.xdpwdnw.dinner`. The other 15 phases ran to their end. 98.2 us is a rising CLK edge during start-up, while the averager's buffer node (the isolated p-well of its input pair) falls smoothly from 0.59 to 0.45 V after enable. Nothing in the circuit moves fast there, and the junction is reverse biased by 0.75 V.
+
+## Cause
+
+The kit's isolbox is a subcircuit of diodes, and its p-well to deep n-well diode (dinner) has a series resistance of 500 kOhm and no junction capacitance of its own (the capacitance sits in a separate diode). ngspice gives that diode an internal node behind the resistance with no capacitance to anything, and the stop is reported on it. The iteration itself was not traced, so how the step collapses there is not known, but the case runs through once the absolute current tolerance is tightened (below). The xtrtol=7 attempt of chain-profile.md stopped on the same element.
+
+## Fix
+
+The chain bench runs with abstol = 1e-13 A. A scratch run of the failing case to 400 us ran through with abstol at 1e-13 and also with gmin at 1e-11; the tighter current tolerance was kept, because it only makes the solution stricter. Against abstol 1e-12 at the bench's own phase (typical, 5 mV, signoff sim), it moved vsig minus vthr at every CLK falling edge after 1.7 ms by at most 0.005 mV, gave the same errors and delays, and took 839 s of analysis time against 785 s. The failing phase then reached its end and scored 2 errors, from the threshold (chain-edge-spread.md).
+
+The records in doc/records/ were made with abstol at 1e-12, before this change.
