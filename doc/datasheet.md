@@ -80,7 +80,9 @@ with every edge judged at every CLK phase, is therefore not met at any amplitude
 
 TOFF raises the slicing threshold by 5.2 mV per volt. At 5 mV typical it gave 2 errors at 0 V, none
 at the benches' 0.1 V, 4 missing edges and a wrong byte at 0.3 V, and no DATA edge at all at 0.6 V
-(make stimuli, doc/records/stimuli_5mv.txt), so at 5 mV TOFF must stay near 0.1 V.
+(make stimuli, doc/records/stimuli_5mv.txt), so at 5 mV TOFF must stay near 0.1 V. With the CLK
+3% fast the same run gave no error, and with it 3% slow 2 errors (a signoff sim run after the record,
+whose own run stopped in ngspice, doc/notes/chain-isolbox-timestep.md).
 
 ## Comparator
 
@@ -168,5 +170,5 @@ and every row that is not met stand in signoff/pending.
 The averaged threshold cannot place the first DATA rise of a packet within one CLK period of the
 later ones: replayed on the chain's own vsig, even a threshold that is ideal from the second chip
 on fails at 12 to 16 of 16 CLK phases through that edge alone (design review D12). errors_10mv,
-errors_100mv and the 16-phase sweep stand unmet for that reason. A chain run costs 12 to 15
+errors_100mv and the 16-phase sweep stand unmet for that reason. A chain run costs 13 to 16
 CPU-minutes against the budget of 6.

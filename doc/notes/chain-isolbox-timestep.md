@@ -12,4 +12,4 @@ The kit's isolbox is a subcircuit of diodes, and its p-well to deep n-well diode
 
 The chain bench runs with abstol = 1e-13 A. A scratch run of the failing case to 400 us ran through with abstol at 1e-13 and also with gmin at 1e-11; the tighter current tolerance was kept, because it only makes the solution stricter. Against abstol 1e-12 at the bench's own phase (typical, 5 mV, signoff sim), it moved vsig minus vthr at every CLK falling edge after 1.7 ms by at most 0.005 mV, gave the same errors and delays, and took 839 s of analysis time against 785 s. The failing phase then reached its end and scored 2 errors, from the threshold (chain-edge-spread.md).
 
-The records in doc/records/ were made with abstol at 1e-12, before this change.
+The records in doc/records/ were made with abstol at 1e-12, before this change. One more run there, the chain with CLK 3% slow (31.785 kHz), stopped at 1.467 ms on a rising CLK edge with no cause reported by ngspice. Run again with abstol at 1e-13 it reached its end with 2 errors (signoff sim, typical, 5 mV).
