@@ -1,10 +1,9 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decode import DecodeError, crossings, level_at, read_columns, rising  # noqa: E402
+from decode import DecodeError, crossings, gather, level_at, read_columns, report, rising, run_folder  # noqa: E402
 
 COLUMNS = ("time", "v(en)", "v(vdd)", "v(vsig)", "v(vthr)", "i(vdd_avg)")
 RUN_END_S = 10e-3
@@ -165,26 +164,15 @@ def measure(columns):
     end = columns["time"][-1]
     if end < RUN_END_S * (1 - 1e-9):
         return {}, [f"the run ends at {end * 1e3:.3f} ms, before {RUN_END_S * 1e3:g} ms"]
-    figures, errors = {}, []
-    for names, group in GROUPS.items():
-        try:
-            figures |= group(columns)
-        except DecodeError as error:
-            errors.append(f"no {', '.join(names)}: {error}")
-    return figures, errors
+    return gather((f"no {', '.join(names)}", lambda group=group: group(columns)) for names, group in GROUPS.items())
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", "."), "averager.txt")
     try:
-        figures, errors = measure(read_columns(path, COLUMNS))
+        figures, errors = measure(read_columns(run_folder() / "averager.txt", COLUMNS))
     except (DecodeError, OSError, UnicodeDecodeError) as error:
         figures, errors = {}, [str(error)]
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    for error in errors:
-        print(f"error: averager_post: {error}")
-    return 1 if errors else 0
+    return report("averager_post", figures, errors)
 
 
 if __name__ == "__main__":

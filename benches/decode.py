@@ -1,6 +1,8 @@
 import math
+import os
 import statistics
 from dataclasses import dataclass
+from pathlib import Path
 
 CHIP_S = 125e-6
 PREAMBLE_BITS = 4
@@ -265,3 +267,28 @@ def first_edge_ms(wave):
     """Time from EN rising to the first DATA edge, in ms; nan if DATA never moves."""
     edges = crossings(wave.time, wave.data, logic_threshold(wave))
     return (edges[0][0] - enable_time(wave)) * 1e3 if edges else math.nan
+
+
+def run_folder():
+    """The run folder that signoff names for a post script, else the current one."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def gather(groups):
+    """(figures, errors) from [(label, measure)]; a group that can't be measured gives an error in place of its figures."""
+    figures, errors = {}, []
+    for label, measure in groups:
+        try:
+            figures.update(measure())
+        except DecodeError as error:
+            errors.append(f"{label}: {error}")
+    return figures, errors
+
+
+def report(script, figures, errors, digits=7):
+    """Prints name = value lines, then the errors; the exit status is 1 if there was any."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+    for error in errors:
+        print(f"error: {script}: {error}")
+    return 1 if errors else 0

@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decode import DecodeError, crossings, level_at, read_columns  # noqa: E402
+from decode import DecodeError, crossings, gather, level_at, read_columns, report, run_folder  # noqa: E402
 
 COLUMNS = ("time", "v(vsig)", "v(vthr)", "v(vcm)", "v(vdd)", "v(envelope)")
 RUN_END_S = 4550e-6
@@ -156,26 +155,15 @@ def measure(columns):
     end = columns["time"][-1]
     if end < RUN_END_S * (1 - 1e-9):
         return {}, [f"the run ends at {end * 1e6:.2f} us, before {RUN_END_S * 1e6:.0f} us"]
-    figures, errors = {}, []
-    for title, group in GROUPS.items():
-        try:
-            figures |= group(columns)
-        except DecodeError as error:
-            errors.append(f"{title}: {error}")
-    return figures, errors
+    return gather((title, lambda group=group: group(columns)) for title, group in GROUPS.items())
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", "."), "detector.txt")
     try:
-        figures, errors = measure(read_columns(path, COLUMNS))
+        figures, errors = measure(read_columns(run_folder() / "detector.txt", COLUMNS))
     except (DecodeError, OSError, UnicodeDecodeError) as error:
         figures, errors = {}, [str(error)]
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    for error in errors:
-        print(f"error: detector_post: {error}")
-    return 1 if errors else 0
+    return report("detector_post", figures, errors)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decode import DecodeError, crossings, level_at, read_columns  # noqa: E402
+from decode import DecodeError, crossings, gather, level_at, read_columns, report, run_folder  # noqa: E402
 
 PHASE_COLUMNS = ("time", "v(clk)", "v(xcmp.clk_buf)", "v(xcmp.fb1)", "v(xcmp.fb1_b)", "v(xcmp.fb23)",
                  "v(xcmp.sample)", "v(xcmp.sample_b)", "v(xcmp.ph2)", "v(xcmp.ph2_b)")
@@ -228,21 +227,14 @@ def measure(folder):
               (PARTS, lambda: parts(phases, levels, clock)),
               (BIAS, lambda: bias_drift(phases, levels, clock)),
               (SLAVE, lambda: slave_droop(levels, clock)))
-    for names, step in groups:
-        try:
-            figures.update(step())
-        except DecodeError as error:
-            errors.append(f"{', '.join(names)}: {error}")
-    return figures, errors
+    more, failed = gather((", ".join(names), step) for names, step in groups)
+    figures.update(more)
+    return figures, errors + failed
 
 
 def main():
-    figures, errors = measure(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for error in errors:
-        print(f"error: {error}")
-    return 1 if errors else 0
+    figures, errors = measure(run_folder())
+    return report("timing_post", figures, errors, digits=6)
 
 
 if __name__ == "__main__":

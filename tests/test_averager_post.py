@@ -1,7 +1,4 @@
-import bisect
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import averager_post  # noqa: E402
+import post_helpers  # noqa: E402
+from post_helpers import Pwl, figures, write_columns  # noqa: E402
 
 HEADER = " time              v(en)             v(vdd)            v(vsig)           v(vthr)           i(vdd_avg)       "
 VDD = 1.2
@@ -20,21 +19,6 @@ STEP = 0.011
 TAU_UP_US, TAU_DOWN_US = 240.0, 180.0
 PEAK = 1.0
 HELD = 0.9
-
-
-class Pwl:
-    def __init__(self, points):
-        self.times = [when for when, _ in points]
-        self.levels = [level for _, level in points]
-
-    def __call__(self, when):
-        if when <= self.times[0]:
-            return self.levels[0]
-        if when >= self.times[-1]:
-            return self.levels[-1]
-        index = bisect.bisect_right(self.times, when) - 1
-        share = (when - self.times[index]) / (self.times[index + 1] - self.times[index])
-        return self.levels[index] + share * (self.levels[index + 1] - self.levels[index])
 
 
 EN = Pwl([(0, 0), (15, 0), (15.1, VDD)])
@@ -84,19 +68,12 @@ def run(vthr=None, stop=10000, vsig=SIGNAL):
 
 
 def write(folder, rows, header=HEADER):
-    lines = [header] + [" ".join(f"{value: .10e}" for value in row) + " " for row in rows]
-    (folder / "averager.txt").write_text("\n".join(lines) + "\n")
+    write_columns(folder / "averager.txt", header, rows)
     return folder
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "averager_post.py")],
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    return post_helpers.run_post("averager_post.py", folder)
 
 
 def printed(done):

@@ -1,7 +1,4 @@
-import bisect
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import detector_post  # noqa: E402
+import post_helpers  # noqa: E402
+from post_helpers import Pwl, figures, write_columns  # noqa: E402
 from decode import DecodeError  # noqa: E402
 
 HEADER = " time              v(vsig)           v(vthr)           v(vcm)            v(vdd)            v(envelope)      "
@@ -20,21 +19,6 @@ ABOVE, BELOW = 0.51, 0.49
 # crossings of vsig through vthr (us): rising from the preamble's carrier chips, falling from its off chips
 ON_US = (2914.25, 3186.0, 3442.0, 3692.0)
 OFF_US = (3075.5, 3316.0, 3565.0, 3814.0)
-
-
-class Pwl:
-    def __init__(self, points):
-        self.times = [when for when, _ in points]
-        self.levels = [level for _, level in points]
-
-    def __call__(self, when):
-        if when <= self.times[0]:
-            return self.levels[0]
-        if when >= self.times[-1]:
-            return self.levels[-1]
-        index = bisect.bisect_right(self.times, when) - 1
-        share = (when - self.times[index]) / (self.times[index + 1] - self.times[index])
-        return self.levels[index] + share * (self.levels[index + 1] - self.levels[index])
 
 
 def signal(chip11_fall=4320.0, chip11_rise=4440.0):
@@ -81,19 +65,12 @@ def run(stop=4550, **shape):
 
 
 def write(folder, rows, header=HEADER):
-    lines = [header] + [" ".join(f"{value: .10e}" for value in row) + " " for row in rows]
-    (folder / "detector.txt").write_text("\n".join(lines) + "\n")
+    write_columns(folder / "detector.txt", header, rows)
     return folder
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "detector_post.py")],
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    return post_helpers.run_post("detector_post.py", folder)
 
 
 def columns(rows):

@@ -281,7 +281,7 @@ def test_tau_is_read_before_the_vsig_step(tmp_path):
     # in1 is still outside 10%/e of its step when the source moves VSIG, 2 us into phase 1
     done = run_post(Bench(taus=(0.14e-6, 0.8e-6)).write(tmp_path))
     assert done.returncode != 0
-    assert [line.startswith("error: tau_after_high_us") for line in errors(done)] == [True]
+    assert [line.startswith("error: timing_post: tau_after_high_us") for line in errors(done)] == [True]
     assert "gap_ns" in figures(done) and "tau_us" not in figures(done)
 
 
@@ -296,7 +296,7 @@ def test_short_run_fails_the_parts(tmp_path):
     # the fifth decision's phase 2 starts at 137.3 us
     done = run_post(Bench(stop=130e-6).write(tmp_path))
     assert done.returncode != 0
-    assert any(line.startswith("error: gain,") for line in errors(done))
+    assert any(line.startswith("error: timing_post: gain,") for line in errors(done))
     assert "gap_ns" in figures(done) and "gain" not in figures(done)
 
 
