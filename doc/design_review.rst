@@ -159,7 +159,7 @@ benches. Each fault was shown with a failing case.
      - errors_100mv depends on clock phase
      - A release pair on the detector's output pulls vdet down with 210 nA once it is 64 mV above
        rest. averager_step is driven from the real detector.
-     - detector_step (strong_below_us 112, 98 and 114 us); errors_100mv.
+     - detector_step (strong_below_us 111, 98 and 115 us); errors_100mv.
    * - D5
      - At slow_cold and 100 mV the chain stopped at 1.897 ms, 9 ns after a falling CLK edge, with
        VSIG at 0.817 V and VTHR at 0.731 V on 1.08 V.

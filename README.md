@@ -35,28 +35,28 @@ models. None comes from an extracted layout, because the comparator core is not 
 none from the chain model, which is not built yet. The blanking logic runs as XSPICE gates from its
 synthesised netlist, with kit buffers at transistor level driving DATA and the comparator's
 RESETB (doc/notes/chain-logic-convergence.md). Unless a row says otherwise, the figures come from
-the `signoff run` of `.ci/run` on a clean clone of commit bcd2a5f with an empty HOME.
+the `signoff run` of `.ci/run` on a clean clone of commit 8efc4bc with an empty HOME.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Bench | Seconds a run |
 |---|---|---|---|---|---|---|
-| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | 819 |
-| bit errors at 10 mV, every edge judged | 4 | 4 | 0 | 0 | chain | 819 to 867 |
-| bit errors at 100 mV, every edge judged | | 2 | 2 | 0 (project row) | chain | 917, 954 |
-| bit errors at 3 mV (stretch) | 10 | | | 0 (typical) | chain | 781 |
+| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | 876 |
+| bit errors at 10 mV, every edge judged | 4 | 4 | 0 | 0 | chain | 846 to 867 |
+| bit errors at 100 mV, every edge judged | | 2 | 2 | 0 (project row) | chain | 923, 986 |
+| bit errors at 3 mV (stretch) | 10 | | | 0 (typical) | chain | 834 |
 | DATA delay at 10 mV, rising / falling | 80.8 / 77.8 us | 93.1 / 108.3 us | 80.7 / 77.8 us | | chain | |
 | DATA delay at 5 mV, rising / falling | 105.4 / 77.8 us | | | | chain | |
 | first DATA edge after EN at 10 mV (the first chip) | 1.735 ms | 1.735 ms | 1.735 ms | at least 1.5 ms | chain | |
 | supply current at 10 mV | 4.81 uA | 2.98 uA | 7.19 uA | at most 40 uA (typical) | chain | |
-| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | 325 to 380 |
-| comparator offset, 30 mismatch samples, mean plus three sigma | 0.708 mV | 0.598 mV | 0.791 mV | within 4 mV | comparator_offset | 27 to 57 (37 median) |
-| shortest gap between non-overlapping phases | 2.80 ns | 4.03 ns | 2.27 ns | at least 2 ns (project row) | comparator_timing | 8 to 9 |
+| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | 336 to 380 |
+| comparator offset, 30 mismatch samples, mean plus three sigma | 0.708 mV | 0.598 mV | 0.791 mV | within 4 mV | comparator_offset | 26 to 51 (36 median) |
+| shortest gap between non-overlapping phases | 2.80 ns | 4.03 ns | 2.27 ns | at least 2 ns (project row) | comparator_timing | 10 to 13 |
 | auto-zero time constant of the first inverter | 0.151 us | 0.194 us | 0.107 us | at most 2.5 us (project row) | comparator_timing | |
 | first switch's injection after its dummy, at the input | -78 uV | +1 uV | -165 uV | within 300 uV (project row) | comparator_timing | |
 | droop over phase 2, at the input | -6 uV | -7 uV | +51 uV | within 100 uV (project row) | comparator_timing | |
 | reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup | about 13 |
 | amplifier loop phase margin | 80.4 deg | 81.8 deg | 78.4 deg | at least 55 deg | amplifier_loop | about 4 |
 | closed-loop gain at 125 kHz | 9.95 | 9.64 | 9.77 | 9 to 11 (project row) | amplifier_loop | |
-| averager time constant, from the detector | 243 us | 285 us | 195 us | 175 to 325 us (project row) | averager_step | 3 to 4 |
+| averager time constant, from the detector | 243 us | 285 us | 195 us | 175 to 325 us (project row) | averager_step | 2 to 3 |
 | detector step at 5 mV / 10 mV | 9.22 / 34.1 mV | 11.74 / 41.4 mV | 7.61 / 29.0 mV | | detector_step | 25 to 38 |
 | detector carrier ripple at 5 mV | 0.29 mV | 0.20 mV | 0.44 mV | | detector_step | |
 
@@ -70,13 +70,14 @@ The averaged threshold rests at idle over the first chip of a packet and moves w
 run lengths, so single edges land more than one CLK period from their place. A replay of the
 chain's own vsig (model/threshold_replay.py) shows that no threshold averaged from the signal can
 place the first rise of a packet within the window at most CLK phases (doc/notes/chain-edge-spread.md,
-design review D12). A chain run costs 13 to 16 CPU-minutes against its budget of 6. Each of these
+design review D12). A chain run costs 14 to 16 CPU-minutes against its budget of 6. Each of these
 stands in signoff/pending with its attempts.
 
-`.ci/run` of commit bcd2a5f on a clean clone with an empty HOME, on an 8-core machine, passed
-(exit 0) in 26.9 minutes of wall time and 172.2 CPU-minutes of user time. Both configurations
+`.ci/run` of commit 8efc4bc on a clean clone with an empty HOME, on an 8-core machine, passed
+(exit 0) in 26.7 minutes of wall time and 179.4 CPU-minutes of user time. Both configurations
 ended in SIGNOFF OPEN, with every failing item in signoff/pending. The planted start-up fault was
-caught.
+caught. The run of commit bcd2a5f, before the post scripts shared their code, printed the same
+figures in 26.9 minutes and 172.2 CPU-minutes.
 
 ## Records outside CI
 

@@ -45,7 +45,7 @@ The currents below are each cell's own supply current at typical (schematic), fr
 | arbwake_amplifier | two-stage Miller amplifier, Cin = 2 pF and Cf = 0.2 pF from one cap_cmim unit, weak-inversion MOS feedback resistor with its gates from replicas | 1.4 uA |
 | arbwake_detector | source-coupled NMOS pair (4/2 um) in an isolated p-well with its bulk on the common source, 21 nA tail, Cs = 10 pF, a release pair that discharges Cs with 210 nA once it is 64 mV above rest, then a 1 MOhm rppd and 10 pF pole | 0.25 uA (doc/notes/detector-strong-carrier-release.md) |
 | arbwake_averager | two triode segments (0.15/50 um each) whose gate follows the larger of VSIG and VTHR through matched followers and a replica stack, 10 pF | 0.02 uA |
-| arbwake_comparator | three current-starved inverters with series capacitors, feedback switches with a dummy, input switches, Cofs from TOFF, non-overlapping phase generator, gated output into arbwake_flop | 1.3 uA |
+| arbwake_comparator | three current-starved inverters with series capacitors, feedback switches with a dummy, input switches, Cofs from TOFF, non-overlapping phase generator, gated output into arbwake_flop | 1.3 uA on the first circuit; the present one adds a mirror branch of about 0.15 uA, not measured |
 | arbwake_blanking | counter of 54 CLK edges behind a two-flop reset release, held while EN or the bias-good flag is low; DATA = comparator output and ready | logic |
 
 VCM sits at 0.47 V (0.43 to 0.51 V over the corners), so the averager's triode gate keeps at least
@@ -61,7 +61,7 @@ falls on a rising CLK edge. A receiving decoder must therefore judge DATA by its
 to one CLK period of jitter on each, and expect every high chip to be shortened by the difference
 of the two delays (about 28 us at 5 mV typical).
 
-| Figure (chain, schematic) | typical | slow_cold | fast_hot |
+| Figure (chain, schematic, .ci/run of commit 8efc4bc) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | bit errors at 5 mV, every edge judged, the bench's CLK phase | 0 | | |
 | bit errors at 10 mV | 4 | 4 | 0 |
@@ -72,7 +72,8 @@ of the two delays (about 28 us at 5 mV typical).
 
 The byte was decoded right in each of these runs. The errors are single edges that land more than
 one CLK period from their place, and they depend on the CLK phase: at 5 mV typical, 5 of 16 CLK
-phases gave no error and the others 2 or 4 (make phases, doc/records/phases_5mv.txt), and at 100
+phases gave no error, 10 gave 2 or 4, and one stopped in ngspice and gave 2 when run again with
+the present solver settings (make phases, doc/records/phases_5mv.txt), and at 100
 mV 2 of 4 phases gave none at each corner (make strong). The cause is the averaged threshold,
 which rests at idle over the first chip of a packet and moves with the pattern's run lengths
 (doc/notes/chain-edge-spread.md). The sensitivity that the receiver is specified for, zero errors
@@ -170,5 +171,5 @@ and every row that is not met stand in signoff/pending.
 The averaged threshold cannot place the first DATA rise of a packet within one CLK period of the
 later ones: replayed on the chain's own vsig, even a threshold that is ideal from the second chip
 on fails at 12 to 16 of 16 CLK phases through that edge alone (design review D12). errors_10mv,
-errors_100mv and the 16-phase sweep stand unmet for that reason. A chain run costs 13 to 16
+errors_100mv and the 16-phase sweep stand unmet for that reason. A chain run costs 14 to 16
 CPU-minutes against the budget of 6.

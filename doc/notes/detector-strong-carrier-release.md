@@ -20,13 +20,13 @@ A first version used a flipped follower to hold the common source of M7 and a re
 
 ## Results
 
-Figures from detector_step (signoff sim, schematic). The 100 mV chips are the preamble and the bits 0 and 1, on a clipped carrier with the coil's 51 us envelope. strong_below_us is the shortest time below vthr over the single off chips, each judged with the carrier chip after it. The fall rates are the steepest over one carrier period.
+Figures from detector_step (signoff sim, schematic), with the times below vthr as its post script measures them, by interpolated crossings. The 100 mV chips are the preamble and the bits 0 and 1, on a clipped carrier with the coil's 51 us envelope. strong_below_us is the shortest time below vthr over the single off chips, each judged with the carrier chip after it. The fall rates are the steepest over one carrier period.
 
 | Corner | step_5mv | step_10mv | ripple_5mv | strong_below_us | vsig fall | envelope fall | vsig maximum |
 |---|---|---|---|---|---|---|---|
-| typical | 9.22 mV | 34.1 mV | 0.287 mV | 112 us | 7.4 mV/us | 13.2 mV/us | 0.93 V |
+| typical | 9.22 mV | 34.1 mV | 0.287 mV | 111 us | 7.4 mV/us | 13.2 mV/us | 0.93 V |
 | slow_cold | 11.74 mV | 41.4 mV | 0.196 mV | 98 us | 5.2 mV/us | 10.4 mV/us | 0.77 V |
-| fast_hot | 7.61 mV | 29.0 mV | 0.437 mV | 114 us | 9.0 mV/us | 16.2 mV/us | 1.05 V |
+| fast_hot | 7.61 mV | 29.0 mV | 0.437 mV | 115 us | 9.0 mV/us | 16.2 mV/us | 1.05 V |
 
 The same bench with the first circuit gave single off chips below vthr for 0, 1, 38 and 60 us at slow_cold and 25, 66, 90 and 100 us at typical, with vsig falling at 1.1 and 2.0 mV/us. Now every single off chip stays below vthr for at least three CLK periods, from about 40 to 60 us into the chip until 30 to 45 us into the next carrier chip.
 
