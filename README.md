@@ -112,6 +112,8 @@ bench's abstol went from 1e-12 to 1e-13 after these runs (doc/notes/chain-isolbo
 | `make stimuli` | the chain at 5 mV, typical, with TOFF from 0 to 0.6 V and CLK 3% slow and fast, recorded in doc/records/stimuli_5mv.txt (outside CI) |
 | `make crossings` | each block's shortest bench at the corner crossings (benches/crossings*.toml), recorded in doc/records/crossings.txt (outside CI) |
 
+The four record targets run four simulations at once unless `JOBS=N` says otherwise.
+
 `make check` is the test command. Its last line is the sign-off verdict, and only a last line of
 SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, stand in
 signoff/pending, which CI prints before it starts.
