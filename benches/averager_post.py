@@ -136,6 +136,8 @@ def release(columns):
 
 
 def recovery(columns):
+    # rest is vsig's level before the burst, not vthr's own, so the averager's offset (0.1 to
+    # 0.75 mV) sits inside the 5 mV band
     time, vthr = columns["time"], columns["v(vthr)"]
     before = average(time, columns["v(vsig)"], *LOW)
     try:

@@ -98,7 +98,7 @@ circuit in three ways.
 |---|---|---|
 | The inverters are current-starved, each capped by a PMOS mirrored from the reference | an inverter at its trip point otherwise draws tens of microamperes at 1.2 V | auto-zero time constant of the first inverter 0.151, 0.194 and 0.107 us against a budget of 2.5 us (comparator_timing) |
 | The channels are long (NMOS 2/2 um) | gain at 1.2 V, since the residual offset is the first threshold error over one plus the gain | first inverter gain about 28 (a scratch run of the first circuit, not repeated on the present one) |
-| The input is sampled as the first feedback switch opens, and the input switch opens 5 to 8 ns later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the first switch opens, after the dummy, referred to the input: -0.078, +0.001 and -0.165 mV against 0.3 mV, and -0.005, +0.001 and -0.079 mV for all the switches together (comparator_timing) |
+| The input is sampled as the first feedback switch opens, and the input switch opens 5 to 8 ns later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the first switch opens, after the dummy, referred to the input: -0.078, +0.001 and -0.165 mV against 0.3 mV, and -0.005, +0.001 and -0.079 mV for all the switches together (comparator_timing; the first switch's figure is read while in1 still settles, so it varies more between corners than the total) |
 
 The hold droop over the 15 us compare phase comes from the off switches' leakage and the gate
 leakage of the first inverter. Referred to the input it is -6 uV at typical, -7 uV at slow_cold and
@@ -120,8 +120,8 @@ At typical and slow_cold the parts account for the measured offset to within one
 At fast_hot about 0.18 mV is not named by the parts that the bench separates.
 
 Over mismatch, comparator_offset searches the threshold after a +30 mV, a -30 mV and a marginal
-decision of either sign, and the worst of the four counts (signoff sim, schematic, 30 samples a
-corner, every sample ran).
+decision of either sign, and the worst of the four counts (schematic, 30 samples a corner, every
+sample ran; the .ci/run of commit 8efc4bc).
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ latch in its other state when a neighbouring node crossed mid-rail
 
 ### Timing
 
-From comparator_timing (signoff sim, nominal die). Times are from the 50% point of CLK at the
+From comparator_timing (nominal die, schematic, .ci/run of commit 8efc4bc). Times are from the 50% point of CLK at the
 pin, and each gap runs from the earlier signal at 10% (or 90%) to the later one at 50%.
 
 | Event | typical | slow_cold | fast_hot |

@@ -4,7 +4,7 @@
 
 Judged edge by edge, the chain scores errors at 10 mV at typical and slow_cold and at 100 mV at slow_cold and fast_hot, while the decoded byte is right in every run. Each error pair is one edge that lands outside one CLK period (30.5 us) of its sent boundary plus the median delay of its direction, counted once as missing and once as extra.
 
-| Run (signoff sim, schematic, this tree) | errors | rising, falling delay | edges outside the window |
+| Run (signoff sim, schematic, the circuit of commit 666908f, abstol 1e-12) | errors | rising, falling delay | edges outside the window |
 |---|---|---|---|
 | typical, 5 mV | 0 | 105.4, 77.8 us | none |
 | typical, 10 mV | 4 | 80.8, 77.8 us | the first fall (+39.3 us), the rise at 2.875 ms (+33.0 us) |

@@ -30,7 +30,7 @@ ngspice prints "Reducing trtol to 1 for xspice 'A' devices": the XSPICE logic cu
 | xtrtol=7 | stopped at 0.899 ms, timestep too small on the averager's isolbox junction (dinner), 114 s to that point |
 | xtrtol=2 | 1294 s, 125,047 accepted and 55,186 rejected points, 0 errors |
 
-With the comparator's wire loads and a later tree, on a less loaded machine, the same comparison gave these (typical, 5 mV, signoff sim of one scratch deck each):
+With the circuit of commit 666908f (the comparator with its wire loads), on a less loaded machine, the same comparison gave these (typical, 5 mV, abstol 1e-12, signoff sim of one scratch deck each):
 
 | Setting | Result |
 |---|---|

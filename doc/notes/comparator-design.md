@@ -102,7 +102,7 @@ The parts of the offset come from comparator_timing (signoff sim, nominal die, w
 | drift of pbias and nbias over phase 2 | +2.7, +6.8 uV | -5.3, +18.5 uV | +3.3, +0.7 uV |
 | droop of the flip-flop's slave over CLK low | 1.7 mV | 0.1 mV | 62 mV |
 
-At typical and slow_cold the parts account for the measured offset to within the bisection step. At fast_hot about 0.2 mV is not named: the first inverter's bias lines move by under a microvolt there, so it is not their kick, and the bench does not separate the rest. The time constant is read between in1's last crossings of 10% and 10%/e of its step after a decision at the rail. The settling time to 10 uV is longer because VSIG itself steps 2 us into phase 1, when the bench sets the next test value, and in1 follows it through the 1 us source. It leaves half of phase 1 spare at slow_cold, and in every mismatch sample the thresholds after +30 mV and -30 mV differ by no more than their two bisection steps allow (0.117 mV). The slave's 62 mV at fast_hot is leakage through its input gate, a tenth of the way to the threshold of the NOR that reads it. The supply current of the cell was not measured again; the extra mirror branch adds about 145 nA at typical.
+first_switch_uv is the change of in1 from before the CLK edge until fb23 leaves its rail. At slow_cold in1 is still settling then, so that figure is a snapshot, which is why it swings between corners while the sum over every switch stays small. At typical and slow_cold the parts account for the measured offset to within the bisection step. At fast_hot about 0.2 mV is not named: the first inverter's bias lines move by under a microvolt there, so it is not their kick, and the bench does not separate the rest. The time constant is read between in1's last crossings of 10% and 10%/e of its step after a decision at the rail. The settling time to 10 uV is longer because VSIG itself steps 2 us into phase 1, when the bench sets the next test value, and in1 follows it through the 1 us source. It leaves half of phase 1 spare at slow_cold, and in every mismatch sample the thresholds after +30 mV and -30 mV differ by no more than their two bisection steps allow (0.117 mV). The slave's 62 mV at fast_hot is leakage through its input gate, a tenth of the way to the threshold of the NOR that reads it. The supply current of the cell was not measured again; the extra mirror branch adds about 145 nA at typical.
 
 ## Testbenches
 
