@@ -5,7 +5,7 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all netlists sim test check phases strong stimuli crossings clean
+.PHONY: all netlists layout picture sim test check phases strong stimuli crossings clean
 
 all: netlists
 
@@ -27,7 +27,21 @@ build/netlist/arbwake_blanking.xspice: build/netlist/arbwake_blanking.json scrip
 # the comparator's netlist carries its flip-flop
 build/netlist/arbwake_comparator.spice: xschem/arbwake_flop.sch xschem/arbwake_flop.sym
 
-sim: netlists
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/arbwake_comparator.gds
+
+build/layout/arbwake_comparator.gds: layout/arbwake_comparator.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# the datasheet's picture of the drawn core, committed
+picture: build/layout/arbwake_comparator.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/layout.png --width 1000
+
+sim: netlists layout
 	signoff sim signoff/arbwake.toml chain --corner typical --at amplitude_mv=5
 
 # records made outside ci, each written by its target
@@ -35,19 +49,19 @@ RECORDS := doc/records
 CLK_DELAYS := 0.0000e+00,1.9073e-06,3.8147e-06,5.7220e-06,7.6294e-06,9.5367e-06,1.1444e-05,1.3351e-05,1.5259e-05,1.7166e-05,1.9073e-05,2.0981e-05,2.2888e-05,2.4796e-05,2.6703e-05,2.8610e-05
 CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,sf,fs,slow_cold_low_passives,fast_hot_high_passives
 
-phases: netlists
+phases: netlists layout
 	@mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_delay=$(CLK_DELAYS) \
 		--out build/phases | tee build/phases.log
 	{ echo "# written by make phases: chain at 5 mV, typical, 16 CLK phases (schematic)"; grep '^chain ' build/phases.log; } > $(RECORDS)/phases_5mv.txt
 
-strong: netlists
+strong: netlists layout
 	@mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner slow_cold,fast_hot --at amplitude_mv=100 \
 		--at clk_delay=0,7.6294e-06,1.5259e-05,2.2888e-05 --out build/strong | tee build/strong.log
 	{ echo "# written by make strong: chain at 100 mV, slow_cold and fast_hot, 4 CLK phases (schematic)"; grep '^chain ' build/strong.log; } > $(RECORDS)/strong_100mv.txt
 
-stimuli: netlists
+stimuli: netlists layout
 	@mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at toff=0,0.3,0.6 \
 		--out build/stimuli/toff | tee build/stimuli.log
@@ -56,7 +70,7 @@ stimuli: netlists
 	{ echo "# written by make stimuli: chain at 5 mV, typical, TOFF 0 to 0.6 V and CLK within 3% (schematic)"; \
 		grep '^chain ' build/stimuli.log; } > $(RECORDS)/stimuli_5mv.txt
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) benches/crossings.toml reference_startup amplifier_loop detector_step averager_step \
 		--corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings.log
@@ -68,7 +82,7 @@ crossings: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	signoff run signoff/arbwake_comparator.toml
 	signoff run signoff/arbwake.toml
 

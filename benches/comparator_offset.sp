@@ -8,9 +8,10 @@
 * rescued by gmin stepping, is reported again when the transient first pauses
 .option noopiter
 
-* every node gets 1 TOhm to ground, as in the chain; two slow_cold draws stopped
-* on a quiet CLK edge without it
-.option rshunt=1e12
+* every node gets 1 TOhm to ground, and abstol is 1e-13, as in the chain; two slow_cold
+* draws stopped on a quiet CLK edge without the shunt, and one on the extracted core
+* without the tighter abstol
+.option rshunt=1e12 abstol=1e-13
 .nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.pbias1)={vdd-0.43}
 + v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
 

@@ -57,13 +57,15 @@ save v(clk) v(sig_source) v(vsig) v(vthr) v(xcmp.in1) v(xcmp.clk_buf) v(xcmp.fb1
 tran 1u 142u 0 0.5u
 rusage time totiter accept rejected
 
-* the figures are taken from these files by benches/timing_post.py
+* the figures are taken from these files by benches/timing_post.py; the flip-flop's
+* slave is renamed because its path is xflop.slave in the schematic and xflop_slave extracted
+let flop_slave = v(xcmp.xflop.slave)
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(clk) v(xcmp.clk_buf) v(xcmp.fb1) v(xcmp.fb1_b) v(xcmp.fb23)
 + v(xcmp.sample) v(xcmp.sample_b) v(xcmp.ph2) v(xcmp.ph2_b)
 wrdata levels.txt v(sig_source) v(vsig) v(vthr) v(xcmp.in1) v(xcmp.pbias1) v(xcmp.nbias1)
-+ v(xcmp.pbias) v(xcmp.nbias) v(xcmp.xflop.slave)
++ v(xcmp.pbias) v(xcmp.nbias) flop_slave
 .endc
 
 .end

@@ -8,7 +8,7 @@ from decode import DecodeError, crossings, gather, level_at, read_columns, repor
 PHASE_COLUMNS = ("time", "v(clk)", "v(xcmp.clk_buf)", "v(xcmp.fb1)", "v(xcmp.fb1_b)", "v(xcmp.fb23)",
                  "v(xcmp.sample)", "v(xcmp.sample_b)", "v(xcmp.ph2)", "v(xcmp.ph2_b)")
 LEVEL_COLUMNS = ("time", "v(sig_source)", "v(vsig)", "v(vthr)", "v(xcmp.in1)", "v(xcmp.pbias1)", "v(xcmp.nbias1)",
-                 "v(xcmp.pbias)", "v(xcmp.nbias)", "v(xcmp.xflop.slave)")
+                 "v(xcmp.pbias)", "v(xcmp.nbias)", "flop_slave")
 
 # decisions of the bench, in order
 AFTER_HIGH, AFTER_LOW, MEASURED, WITHOUT_TOFF, HIGHER = range(5)
@@ -207,7 +207,7 @@ def slave_droop(levels, clock):
     """The slave over CLK low of the second decision, holding the first's high at CMP."""
     start = clock.fall(AFTER_LOW) + GUARD_S
     end = clock.rise(AFTER_LOW) - GUARD_S
-    slave = "v(xcmp.xflop.slave)"
+    slave = "flop_slave"
     return {"slave_droop_mv": (at(levels, slave, end) - at(levels, slave, start)) * 1e3}
 
 

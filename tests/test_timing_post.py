@@ -180,7 +180,7 @@ class Bench:
                          "v(xcmp.in1)": self.in1,
                          **{f"v(xcmp.{name})": (lambda when, slope=slope: 0.5 + slope * when)
                             for name, slope in DRIFTS.items()},
-                         "v(xcmp.xflop.slave)": lambda when: -1e-3 + self.slave_rate * when}
+                         "flop_slave": lambda when: -1e-3 + self.slave_rate * when}
         for name, columns in (("phases.txt", phase_columns), ("levels.txt", level_columns)):
             names = [column for column in columns if column != drop]
             lines = [" time " + " ".join(names)]

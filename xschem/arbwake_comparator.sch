@@ -355,8 +355,8 @@ w=5.72e-6
 l=5.72e-6
 m=10
 spiceprefix=X}
-C {lab_pin.sym} 2000 -730 0 0 {name=l97 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 2000 -670 0 0 {name=l98 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 2000 -730 0 0 {name=l97 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 2000 -670 0 0 {name=l98 sig_type=std_logic lab=plate}
 T {ten 50 fF units, 0.5 pF} 1940 -655 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -500 0 0 {name=C2
 model=cap_cmim
@@ -364,8 +364,8 @@ w=5.72e-6
 l=5.72e-6
 m=2
 spiceprefix=X}
-C {lab_pin.sym} 2000 -530 0 0 {name=l99 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 2000 -470 0 0 {name=l100 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 2000 -530 0 0 {name=l99 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 2000 -470 0 0 {name=l100 sig_type=std_logic lab=out1}
 T {two units, 0.1 pF} 1940 -455 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=C3
 model=cap_cmim
@@ -373,8 +373,8 @@ w=5.72e-6
 l=5.72e-6
 m=2
 spiceprefix=X}
-C {lab_pin.sym} 2000 -330 0 0 {name=l101 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 2000 -270 0 0 {name=l102 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 2000 -330 0 0 {name=l101 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 2000 -270 0 0 {name=l102 sig_type=std_logic lab=out2}
 T {two units, 0.1 pF} 1940 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -100 0 0 {name=Cofs
 model=cap_cmim
@@ -382,8 +382,8 @@ w=1.25e-6
 l=1.25e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2000 -130 0 0 {name=l103 sig_type=std_logic lab=offset_plate}
-C {lab_pin.sym} 2000 -70 0 0 {name=l104 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 2000 -130 0 0 {name=l103 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 2000 -70 0 0 {name=l104 sig_type=std_logic lab=offset_plate}
 T {about 2.5 fF, 5 mV per volt of
 TOFF} 1940 -55 0 0 0.2 0.2 {}
 T {feedback switches} 2360 -810 0 0 0.3 0.3 {}
@@ -1006,118 +1006,3 @@ C {lab_pin.sym} 6600 -500 0 0 {name=l289 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 6640 -470 0 1 {name=l290 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6640 -500 0 1 {name=l291 sig_type=std_logic lab=VSS}
 T {minimum} 6560 -455 0 0 0.2 0.2 {}
-T {estimated wire loads} 6980 -810 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 7040 -700 0 0 {name=Cwire_in1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7040 -730 0 0 {name=l292 sig_type=std_logic lab=in1}
-C {lab_pin.sym} 7040 -670 0 0 {name=l293 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7040 -500 0 0 {name=Cwire_out1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 7040 -530 0 0 {name=l294 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 7040 -470 0 0 {name=l295 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7040 -300 0 0 {name=Cwire_in2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 7040 -330 0 0 {name=l296 sig_type=std_logic lab=in2}
-C {lab_pin.sym} 7040 -270 0 0 {name=l297 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7040 -100 0 0 {name=Cwire_out2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 7040 -130 0 0 {name=l298 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 7040 -70 0 0 {name=l299 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7040 100 0 0 {name=Cwire_in3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 7040 70 0 0 {name=l300 sig_type=std_logic lab=in3}
-C {lab_pin.sym} 7040 130 0 0 {name=l301 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7040 300 0 0 {name=Cwire_out3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 7040 270 0 0 {name=l302 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 7040 330 0 0 {name=l303 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7460 -700 0 0 {name=Cwire_plate model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7460 -730 0 0 {name=l304 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 7460 -670 0 0 {name=l305 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7460 -500 0 0 {name=Cwire_offset_plate model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7460 -530 0 0 {name=l306 sig_type=std_logic lab=offset_plate}
-C {lab_pin.sym} 7460 -470 0 0 {name=l307 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7460 -300 0 0 {name=Cwire_clk_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7460 -330 0 0 {name=l308 sig_type=std_logic lab=clk_b}
-C {lab_pin.sym} 7460 -270 0 0 {name=l309 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7460 -100 0 0 {name=Cwire_clk_buf model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7460 -130 0 0 {name=l310 sig_type=std_logic lab=clk_buf}
-C {lab_pin.sym} 7460 -70 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7460 100 0 0 {name=Cwire_fb1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7460 70 0 0 {name=l312 sig_type=std_logic lab=fb1}
-C {lab_pin.sym} 7460 130 0 0 {name=l313 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7460 300 0 0 {name=Cwire_fb1_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7460 270 0 0 {name=l314 sig_type=std_logic lab=fb1_b}
-C {lab_pin.sym} 7460 330 0 0 {name=l315 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 -700 0 0 {name=Cwire_fb23 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7880 -730 0 0 {name=l316 sig_type=std_logic lab=fb23}
-C {lab_pin.sym} 7880 -670 0 0 {name=l317 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 -500 0 0 {name=Cwire_sample model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7880 -530 0 0 {name=l318 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 7880 -470 0 0 {name=l319 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 -300 0 0 {name=Cwire_sample_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7880 -330 0 0 {name=l320 sig_type=std_logic lab=sample_b}
-C {lab_pin.sym} 7880 -270 0 0 {name=l321 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 -100 0 0 {name=Cwire_ph2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7880 -130 0 0 {name=l322 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 7880 -70 0 0 {name=l323 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 100 0 0 {name=Cwire_ph2_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7880 70 0 0 {name=l324 sig_type=std_logic lab=ph2_b}
-C {lab_pin.sym} 7880 130 0 0 {name=l325 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7880 300 0 0 {name=Cwire_CLK model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7880 270 0 0 {name=l326 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 7880 330 0 0 {name=l327 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -700 0 0 {name=Cwire_RESETB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -730 0 0 {name=l328 sig_type=std_logic lab=RESETB}
-C {lab_pin.sym} 8300 -670 0 0 {name=l329 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -500 0 0 {name=Cwire_gate_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -530 0 0 {name=l330 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 8300 -470 0 0 {name=l331 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -300 0 0 {name=Cwire_data model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -330 0 0 {name=l332 sig_type=std_logic lab=data}
-C {lab_pin.sym} 8300 -270 0 0 {name=l333 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -100 0 0 {name=Cwire_pbias model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -130 0 0 {name=l334 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 8300 -70 0 0 {name=l335 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 100 0 0 {name=Cwire_nbias model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 70 0 0 {name=l336 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 8300 130 0 0 {name=l337 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 300 0 0 {name=Cwire_pbias1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 270 0 0 {name=l338 sig_type=std_logic lab=pbias1}
-C {lab_pin.sym} 8300 330 0 0 {name=l339 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -700 0 0 {name=Cwire_nbias1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8720 -730 0 0 {name=l340 sig_type=std_logic lab=nbias1}
-C {lab_pin.sym} 8720 -670 0 0 {name=l341 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -500 0 0 {name=Cwire_IBIAS model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8720 -530 0 0 {name=l342 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 8720 -470 0 0 {name=l343 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -300 0 0 {name=Cwire_fb1_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 -330 0 0 {name=l344 sig_type=std_logic lab=fb1_mid}
-C {lab_pin.sym} 8720 -270 0 0 {name=l345 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 -100 0 0 {name=Cwire_d1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 -130 0 0 {name=l346 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 8720 -70 0 0 {name=l347 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 100 0 0 {name=Cwire_ds model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 70 0 0 {name=l348 sig_type=std_logic lab=ds}
-C {lab_pin.sym} 8720 130 0 0 {name=l349 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8720 300 0 0 {name=Cwire_dp model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 8720 270 0 0 {name=l350 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 8720 330 0 0 {name=l351 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -700 0 0 {name=Cwire_dp_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -730 0 0 {name=l352 sig_type=std_logic lab=dp_mid}
-C {lab_pin.sym} 9140 -670 0 0 {name=l353 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -500 0 0 {name=Cwire_gate_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -530 0 0 {name=l354 sig_type=std_logic lab=gate_mid}
-C {lab_pin.sym} 9140 -470 0 0 {name=l355 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -300 0 0 {name=Cwire_top1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -330 0 0 {name=l356 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 9140 -270 0 0 {name=l357 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 -100 0 0 {name=Cwire_top2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 -130 0 0 {name=l358 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 9140 -70 0 0 {name=l359 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 100 0 0 {name=Cwire_top3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 70 0 0 {name=l360 sig_type=std_logic lab=top3}
-C {lab_pin.sym} 9140 130 0 0 {name=l361 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9140 300 0 0 {name=Cwire_bottom1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9140 270 0 0 {name=l362 sig_type=std_logic lab=bottom1}
-C {lab_pin.sym} 9140 330 0 0 {name=l363 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9560 -700 0 0 {name=Cwire_bottom2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9560 -730 0 0 {name=l364 sig_type=std_logic lab=bottom2}
-C {lab_pin.sym} 9560 -670 0 0 {name=l365 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 9560 -500 0 0 {name=Cwire_bottom3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 9560 -530 0 0 {name=l366 sig_type=std_logic lab=bottom3}
-C {lab_pin.sym} 9560 -470 0 0 {name=l367 sig_type=std_logic lab=VSS}

@@ -283,22 +283,3 @@ C {lab_pin.sym} 1700 -130 0 1 {name=l77 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1660 -100 0 0 {name=l78 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1700 -70 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 -100 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 2040 -810 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 -700 0 0 {name=Cwire_master_out model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 -730 0 0 {name=l81 sig_type=std_logic lab=master_out}
-C {lab_pin.sym} 2100 -670 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=Cwire_master_back model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 -530 0 0 {name=l83 sig_type=std_logic lab=master_back}
-C {lab_pin.sym} 2100 -470 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=Cwire_master_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 0 {name=l85 sig_type=std_logic lab=master_mid}
-C {lab_pin.sym} 2100 -270 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -100 0 0 {name=Cwire_q_mid model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 -130 0 0 {name=l87 sig_type=std_logic lab=q_mid}
-C {lab_pin.sym} 2100 -70 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 100 0 0 {name=Cwire_Q model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 70 0 0 {name=l89 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2100 130 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=Cwire_reset model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 270 0 0 {name=l91 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 2100 330 0 0 {name=l92 sig_type=std_logic lab=VSS}
