@@ -8,10 +8,9 @@
 * rescued by gmin stepping, is reported again when the transient first pauses
 .option noopiter
 
-* every node gets 1 TOhm to ground, and abstol is 1e-13, as in the chain; two slow_cold
-* draws stopped on a quiet CLK edge without the shunt, and one on the extracted core
-* without the tighter abstol
-.option rshunt=1e12 abstol=1e-13
+* every node gets 1 TOhm to ground, as in the chain; two slow_cold draws stopped
+* on a quiet CLK edge without it
+.option rshunt=1e12
 .nodeset v(icmp)=0.27 v(xcmp.pbias)={vdd-0.43} v(xcmp.pbias1)={vdd-0.43}
 + v(xcmp.in1)=0.28 v(xcmp.in2)=0.28 v(xcmp.in3)=0.28
 
@@ -96,10 +95,12 @@ let failed = 0
 let clock = 1
 let next = period + 2e-6
 
-* the step is held to 0.5 us as in the chain: with 1 us steps through a
-* quiet phase 1, some runs stopped on the next CLK edge with a timestep too small
+* the step is held to 0.2 us: with 1 us steps through a quiet phase 1, some runs
+* stopped on the next CLK edge with a timestep too small, and on the extracted core
+* 0.5 us steps over a marginal decision's slow phase 2 stopped more of them while the
+* output gate regenerated (doc/notes/comparator-offset-extracted-timestep.md)
 stop when time > $&next
-tran 1u 2m 0 0.5u
+tran 1u 2m 0 0.2u
 while done = 0
   let level = v(cmp)[length(v(cmp))-1]/v(vdd)[length(v(vdd))-1]
 

@@ -234,3 +234,77 @@ Found while closing the first circuit
        but fails at 100 mV, and it needs a rest reference matched to the detector's idle output.
      - model/threshold_replay.py on the chain runs (doc/notes/chain-edge-spread.md); both rows
        stand in signoff/pending.
+
+Found while drawing the comparator core
+---------------------------------------
+
+Each case was found on the extracted netlist of a drawing that passed DRC and LVS, with
+`signoff sim` of comparator_timing, comparator_offset or chain (nominal die unless a row says
+otherwise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Shared nets ran on full-height spine columns in the order of first use, so fb1_b, CMP and
+       CLK lay beside pbias, pbias1 and IBIAS with 8 to 11 fF between them. pbias moved by 3.1 mV
+       over phase 2, the droop read 3.8 mV and the first switch's step -1.16 mV (typical), and the
+       offset bench stopped on the reference.
+     - blocks phase2_droop and switch_injection
+     - Spine columns grouped (steady nets, supply straps, clocked nets) and cut to the channels that
+       use them; in each channel the clocked tracks sit under a ground track that runs its length
+       (doc/notes/layout-bias-coupling.md).
+     - comparator_timing on the extracted core (pbias1_drift_uv to nbias_drift_uv are printed).
+   * - L2
+     - C2 and C3 shared the array with C1, under it, and put 1.3, 1.3 and 1.5 fF between in1 and in2,
+       in3 and out2. The second stage fed back into in1 during phase 2: droop 169, 307 and -34 uV at
+       typical, slow_cold and fast_hot, and an input gain above one.
+     - blocks phase2_droop
+     - C2 and C3 in a row of their own beside the C1 array, each unit of the array's bottom row a
+       dummy except Cofs's slot (doc/notes/layout-in1-feedback.md).
+     - phase2_droop on the extracted core.
+   * - L3
+     - The first switch's dummy is at the kit's least width, half the switch, so it cannot be trimmed
+       in size after drawing, and the balance moves by about 2.8 uV per attofarad of gate wiring on
+       in1. With the array fixed the step read +418, +582 and +390 uV, and after the output gate
+       moved (L6) -624, -497 and -929 uV.
+     - blocks switch_injection
+     - The dummy's driver beside it, its two ends joined into one pin on the switch's side, short
+       gates padded 0.45 um off their contacts, and the dummy's gate stub run 3 um past its track
+       beside in1: +50, +166 and -96 uV (doc/notes/layout-dummy-balance.md).
+     - switch_injection on the extracted core.
+   * - L4
+     - The schematic's estimated wire loads (1 to 5 fF) were a tenth of the drawn ones: 16 to 37 fF on
+       the clock and phase nets, 50 fF on the plate, 0.61 fF from in1 to the TOFF plate. Extracted,
+       the shortest phase gap grows from 2.3 to 4.0 ns (with the estimates) to 6.7 to 11.3 ns,
+       TOFF's share of the offset from 0.52 to 0.68 mV, and the offset of a nominal die at typical
+       from 0.56 to 0.87 mV. The chain at 5 mV typical then gave 4 errors at the bench's CLK phase,
+       where the schematic gave none.
+     - errors_5mv missed at the bench's phase
+     - None in the circuit. Every comparator row is now judged on the extracted core, and the
+       datasheet gives both sets of figures. The 5 mV errors are two edges of the data section just
+       outside one CLK period, the spread of D12.
+     - comparator_offset, comparator_timing and chain on the extracted core; errors_5mv stands in
+       signoff/pending with D12.
+   * - L5
+     - On the extracted core comparator_offset stops with a timestep too small in a few of its 90
+       runs (1 to 9 in each drawing and solver setting tried), in phase 2 of a marginal decision
+       while the output gate regenerates. The schematic ran all 90.
+     - voids comparator_offset runs
+     - Not found. Steps of at most 0.2 us gave the fewest stops; abstol, gmin, KLU, itl4 and trap
+       integration moved which runs stop (doc/notes/comparator-offset-extracted-timestep.md).
+     - comparator_offset/schematic, with the stopped runs in signoff/pending.
+   * - L6
+     - The output gate sat in the logic rows, so out3 ran on the spine beside ph2 (11.7 fF), and the
+       third switch's out3 pin stood beside the second switch's in2 pin (0.8 fF from out3 back into
+       in2, positive feedback through two stages).
+     - disturbs the last stages' resolution
+     - The output gate sits beside the third inverter, and the second switch comes before the third:
+       0.3 fF from ph2 and 0.06 fF into in2 remain.
+     - comparator_timing and comparator_offset on the extracted core.

@@ -10,8 +10,9 @@ set jog 0.5
 set rail_height 0.6
 set row_gap 2.0
 
-# devices, left to right in each row: name l w m {left gate right}
-# m units of one device are stacked and strapped, so they share one column
+# devices, left to right in each row: name l w m {left gate right} and, where given, how far
+# the gate's stub runs on past its track; m units of one device are stacked and strapped, so
+# they share one column
 
 set bias_nmos {
     {Mdiode 4 0.5 2 {IBIAS IBIAS VSS}}
@@ -30,7 +31,7 @@ set bias_pmos {
     {Mpdiode1 4 0.5 2 {pbias1 pbias1 VDD}}
 }
 
-# phase generator, clock buffers, output gate and flip-flop
+# phase generator, clock buffers and flip-flop
 set logic_nmos {
     {MXclk1n 0.13 0.15 1 {clk_b CLK VSS}}
     {MXclk2n 0.13 0.3 1 {clk_buf clk_b VSS}}
@@ -45,9 +46,6 @@ set logic_nmos {
     {Mdp_n2 6 0.15 1 {dp_mid sample_b VSS}}
     {Mph2_n 0.13 0.15 1 {ph2 dp VSS}}
     {Mph2b_n 0.13 0.15 1 {ph2_b ph2 VSS}}
-    {Mgate_n1 1 0.15 1 {gate_b ph2 gate_mid}}
-    {Mgate_n2 1 0.15 1 {gate_mid out3 VSS}}
-    {Mdata_n 1 0.15 1 {data gate_b VSS}}
     {xflop.Mrn 0.13 0.15 1 {reset RESETB VSS}}
     {xflop.Mt1n 0.13 0.3 1 {data clk_b master}}
     {xflop.Mt2n 0.13 0.3 1 {master_back clk_buf master}}
@@ -72,9 +70,6 @@ set logic_pmos {
     {Mdp_p2 2 0.15 1 {dp sample_b VDD}}
     {Mph2_p 0.13 0.3 1 {ph2 dp VDD}}
     {Mph2b_p 0.13 0.3 1 {ph2_b ph2 VDD}}
-    {Mgate_p1 1 0.15 1 {gate_b out3 VDD}}
-    {Mgate_p2 1 0.15 1 {gate_b ph2 VDD}}
-    {Mdata_p 1 0.15 1 {data gate_b VDD}}
     {xflop.Mrp 0.13 0.3 1 {reset RESETB VDD}}
     {xflop.Mt1p 0.13 0.3 1 {master clk_buf data}}
     {xflop.Mt2p 0.13 0.3 1 {master clk_b master_back}}
@@ -88,20 +83,24 @@ set logic_pmos {
 }
 
 # inverters and switches; the first inverter sits beside the capacitors, past the clocked switches,
-# and the dummy's driver beside the dummy, so that fb1_b follows fb1 with no long wire
+# the dummy's driver beside the dummy, so that fb1_b follows fb1 with no long wire, and the
+# output gate beside the third inverter, so that out3 stays short and off the clock lines
 set analog_nmos {
     {Mstarve3n 4 0.5 4 {bottom3 nbias VSS}}
     {Minv3n 2 2 1 {out3 in3 bottom3}}
+    {Mgate_n1 1 0.15 1 {gate_b ph2 gate_mid}}
+    {Mgate_n2 1 0.15 1 {gate_mid out3 VSS}}
+    {Mdata_n 1 0.15 1 {data gate_b VSS}}
     {Mstarve2n 4 0.5 8 {bottom2 nbias VSS}}
     {Minv2n 2 2 1 {out2 in2 bottom2}}
     {Msignal_n 0.13 0.3 1 {VSIG sample plate}}
     {Mthreshold_n 0.13 0.3 1 {VTHR ph2 plate}}
     {Moffset_low 0.13 0.3 1 {VSS sample offset_plate}}
     {Moffset_n 0.13 0.3 1 {TOFF ph2 offset_plate}}
-    {Mswitch3 0.13 0.3 1 {in3 fb23 out3}}
     {Mswitch2 0.13 0.3 1 {in2 fb23 out2}}
+    {Mswitch3 0.13 0.3 1 {in3 fb23 out3}}
     {Mfb1b_n 0.13 0.15 1 {fb1_b fb1 VSS}}
-    {Mdummy 0.13 0.15 1 {in1 fb1_b in1}}
+    {Mdummy 0.13 0.15 1 {in1 fb1_b in1} 3}
     {Mswitch1 0.13 0.3 1 {in1 fb1 out1}}
     {Minv1n 2 2 1 {out1 in1 bottom1}}
     {Mstarve1n 4 0.5 8 {bottom1 nbias1 VSS}}
@@ -109,6 +108,9 @@ set analog_nmos {
 set analog_pmos {
     {Mstarve3p 4 0.5 3 {top3 pbias VDD}}
     {Minv3p 1 0.15 1 {out3 in3 top3}}
+    {Mgate_p1 1 0.15 1 {gate_b out3 VDD}}
+    {Mgate_p2 1 0.15 1 {gate_b ph2 VDD}}
+    {Mdata_p 1 0.15 1 {data gate_b VDD}}
     {Mstarve2p 4 0.5 7 {top2 pbias VDD}}
     {Minv2p 1 0.15 1 {out2 in2 top2}}
     {Msignal_p 0.13 0.6 1 {VSIG sample_b plate}}
@@ -216,10 +218,10 @@ proc device_cell {type l w m topc botc viasd} {
 
 # pins are collected as net -> list of {x y side}; side is below or above the channel
 # a second landing of one net is keyed NET#WHERE
-proc add_pin {net x y side {layer metal1}} {
+proc add_pin {net x y side {layer metal1} {beyond 0}} {
     global pins
     set net [lindex [split $net #] 0]
-    lappend pins($net) [list $x $y $side $layer]
+    lappend pins($net) [list $x $y $side $layer $beyond]
 }
 
 # one row of devices; nmos hang under the channel with the rail below, pmos stand on it
@@ -230,7 +232,8 @@ proc place_row {type devices x0 edge rail_y} {
     set up [expr {$type eq "nmos" ? 1 : -1}]
     set side [expr {$type eq "nmos" ? "below" : "above"}]
     foreach device $devices {
-        lassign $device name l w m nets
+        lassign $device name l w m nets beyond
+        if {$beyond eq ""} {set beyond 0}
         lassign $nets left gate right
         set long [expr {$l >= 1}]
         set topc [expr {$long || $type eq "nmos"}]
@@ -269,7 +272,7 @@ proc place_row {type devices x0 edge rail_y} {
         }
         set gate_pad [expr {$gate_near + ($long || $joined ? 0.1 : 0.45) * $up}]
         rect metal1 [expr {$ox - 0.13}] [expr {min($gate_near, $gate_pad)}] [expr {$ox + 0.13}] [expr {max($gate_near, $gate_pad)}]
-        add_pin $gate $ox $gate_pad $side
+        add_pin $gate $ox $gate_pad $side metal1 $beyond
 
         foreach net [list $left $right] column $columns sign {-1 1} {
             if {$joined && $sign < 0} continue
@@ -308,7 +311,9 @@ proc place_row {type devices x0 edge rail_y} {
 # channel
 
 # left-edge track assignment in bands from the bottom: clocked nets, the ground track as a
-# shield, the swinging analog nets, the steady lines, and in1 alone on top
+# shield, the swinging analog nets, the steady lines, and in1 alone on top. IBIAS keeps below
+# the ground track too, because a bias line beside it bypasses the filter between them and
+# carries the inverters' kicks into the reference
 proc assign_tracks {spine_x right} {
     global pins clocked steady
     set bands {{} {} {} {}}
@@ -317,7 +322,7 @@ proc assign_tracks {spine_x right} {
         set xs {}
         foreach pin $pins($net) {lappend xs [lindex $pin 0]}
         if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
-        set band [expr {$net in $clocked ? 0 : ($net eq "in1" ? 3 : ($net in $steady ? 2 : 1))}]
+        set band [expr {$net in $clocked || $net eq "IBIAS" ? 0 : ($net eq "in1" ? 3 : ($net in $steady ? 2 : 1))}]
         lset bands $band [linsert [lindex $bands $band] end [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]
     }
     set tracks {}
@@ -355,10 +360,10 @@ proc draw_channel {tracks y0 spine_x} {
         rect metal3 [expr {$x1 - 0.2}] [expr {$y - $track_width / 2}] [expr {$x2 + 0.2}] [expr {$y + $track_width / 2}]
         if {![info exists pins($net)]} {set pins($net) {}}
         foreach pin $pins($net) {
-            lassign $pin x py side layer
+            lassign $pin x py side layer beyond
             if {$side eq "below"} {
                 if {$layer eq "metal1"} {pad1 $x $py}
-                vwire metal2 $x [expr {$py - 0.15}] [expr {$y + 0.15}]
+                vwire metal2 $x [expr {$py - 0.15}] [expr {$y + 0.15 + $beyond}]
                 cut via2 $x $y
             } else {
                 if {$layer eq "metal1"} {pad13 $x $py}
@@ -397,6 +402,17 @@ proc cap_array::place {cell name x y} {
     box [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
     getcell $cell
     identify $name
+}
+
+# a dummy is a unit's metal5 and topmetal1 plates without the mim dielectric; a mim unit with
+# both plates on VSS is a shorted cap_cmim, whose 55 mOhm series resistance in the kit model
+# stopped ngspice with a timestep too small
+proc cap_array::dummy {x y} {
+    variable plate_size
+    variable unit
+    rect metal5 $x $y [expr {$x + $plate_size}] [expr {$y + $plate_size}]
+    set inset [expr {($plate_size - $unit) / 2.0 + 0.2}]
+    rect metal6 [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $plate_size - $inset}] [expr {$y + $plate_size - $inset}]
 }
 
 # strap two neighbouring units on metal5 and metal6
@@ -482,7 +498,9 @@ proc capacitor_array {x0 y0} {
             set kind [lindex $plan $row $column]
             set x($column) [expr {$x0 + $column * $pitch}]
             set y($row) [expr {$row0 + $row * $pitch}]
-            if {$kind ne "Cofs"} {
+            if {$kind eq "D"} {
+                cap_array::dummy $x($column) $y($row)
+            } elseif {$kind ne "Cofs"} {
                 cap_array::place $unit_cell ${kind}_${row}_${column} $x($column) $y($row)
             }
         }
@@ -547,7 +565,11 @@ proc stage_capacitors {x0 y0} {
     set row0 [expr {$y0 + $band}]
     foreach column {0 1 2 3 4 5} name {D_left C2_0 C2_1 C3_0 C3_1 D_right} {
         set x($column) [expr {$x0 + $column * $pitch}]
-        cap_array::place $unit_cell $name $x($column) $row0
+        if {[string match D_* $name]} {
+            cap_array::dummy $x($column) $row0
+        } else {
+            cap_array::place $unit_cell $name $x($column) $row0
+        }
     }
     cap_array::strap $x(1) $row0 right
     cap_array::strap $x(3) $row0 right
@@ -685,9 +707,14 @@ dict for {net n} $count {
     if {$n > 1 && $net ni $shared} {lappend shared $net}
 }
 
-# spine columns: quiet nets, the supply straps, then the clocked nets nearest the rows
+# spine columns: quiet nets, the supply straps, then the clocked nets nearest the rows. data,
+# the flip-flop's weakly driven input, comes first after the VDD strap, with RESETB, which
+# stays put while the comparator runs, on its other side
 set spine_x {}
 set x 0.5
+set first {data RESETB}
+set shared [concat [lmap net $first {expr {$net in $shared ? $net : [continue]}}] \
+    [lmap net $shared {expr {$net in $first ? [continue] : $net}}]]
 foreach group {quiet supply clocked} {
     foreach net $shared {
         set kind [expr {$net in {VSS VDD} ? "supply" : ($net in $clocked ? "clocked" : "quiet")}]

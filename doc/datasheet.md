@@ -156,6 +156,37 @@ pin, and each gap runs from the earlier signal at 10% (or 90%) to the later one 
 | flip-flop clock after CLK | 1.2 ns | 3.8 ns | 0.3 ns |
 | phase 2 ends after the flip-flop clock, so D holds | 2.8 ns | 2.8 ns | 2.8 ns |
 
+## Layout
+
+The comparator core (arbwake_comparator with arbwake_flop) is drawn by layout/arbwake_comparator.tcl
+in Magic with the kit's device generators; `make layout` writes build/layout/arbwake_comparator.gds.
+It is 165.1 by 121.8 um (20,108 um2, row core_area). The other blocks are not drawn.
+
+![arbwake_comparator layout](layout.png)
+
+The picture is doc/layout.png, written by `make picture` (scripts/layout_png.py with KLayout).
+
+The cell has three sections, each an NMOS row over a ptap VSS rail, a channel of metal3 tracks and
+a PMOS row under an ntap VDD rail. From the bottom they hold the phase generator, clock buffers,
+output gate and flip-flop with its three MIM units, then the switches and the three inverters with
+the capacitors, then the bias mirrors and their MOS decoupling capacitors. Devices reach their
+tracks on metal2 from below and metal4 from above. Nets that two sections share run on metal2
+columns at the left edge, where every port is labelled on metal2: VDD, VSS, CLK, RESETB and CMP at
+the bottom edge, IBIAS, VSIG, VTHR and TOFF at the top edge.
+
+| Choice | Reason |
+|---|---|
+| C1's ten units and Cofs sit in one array of 7 by 4 slots at 7.16 um, C1 in the middle two rows, every remaining slot a dummy with the unit's Metal5 and TopMetal1 plates on VSS | each C1 unit has the same metal on every side, so plate etch and fringe are the same for all ten; the dummies have no MIM dielectric, because a shorted cap_cmim stops ngspice (design review L5) |
+| C2 and C3 sit in a row of their own beside the array, mirrored about its centre, with a dummy at each end | both see the same neighbours, and none of their plates lies beside in1 (design review L2) |
+| in1, in2 and in3 are on the MIM top plates | the bottom plate's capacitance to the substrate lands on the driven node |
+| The first switch and its dummy sit side by side in the same orientation, with the dummy's driver beside it | fb1 and fb1_b reach them alike, so the dummy's charge tracks the switch's (design review L3) |
+| The first inverter sits at the end of its rows next to the capacitors, past the clocked switches, and in1 takes the top track of its channel | the clock tracks stay under a ground track at the bottom of the channel, with the steady bias lines between them and in1 |
+| Steady nets, the supply straps and clocked nets take separate groups of edge columns | a clock edge does not reach the bias lines (design review L1) |
+| m units of a starving device are stacked in one column and strapped on metal2 | they share one well and one gate line, and each unit gets its own mismatch draw in the extracted netlist |
+
+Magic extracts the layout with capacitance only (no wire resistance). signoff checks DRC with the
+kit's KLayout deck (antenna and density rules are not run) and LVS with netgen.
+
 ## Limitations
 
 The blanking logic is simulated as XSPICE gates from its synthesised netlist, with adc_bridge

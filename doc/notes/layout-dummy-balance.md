@@ -1,13 +1,23 @@
-# Layout: the dummy's gate wiring set the first switch's balance
+# Layout: the dummy's gate wiring sets the first switch's balance
 
 ## Symptom
 
-Once the array no longer fed the second stage back into in1, the first switch's step on the extracted core was +418, +582 and +390 uV at typical, slow_cold and fast_hot, against 300 uV. The schematic gives -150, -7 and -230 uV.
+On the extracted core the first switch's step (comparator_timing, referred to the input) swung with every change near the switch, against a budget of 300 uV. The schematic gives -150, -7 and -230 uV at typical, slow_cold and fast_hot.
+
+| Drawing | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| first drawing | -1164 uV | | |
+| clocked lines off the bias lines (layout-bias-coupling.md) | -478 uV | | |
+| the dummy's driver beside the dummy | -185 uV | -74 uV | -57 uV |
+| C2 and C3 apart from C1 (layout-in1-feedback.md) | +418 uV | +582 uV | +390 uV |
+| dummy's ends joined into one pin on the switch's side, short gate pads 0.45 um off their contacts | -115 uV | +44 uV | -266 uV |
+| output gate beside the third inverter, second and third switches swapped | -624 uV | -497 uV | -929 uV |
+| and the dummy's gate stub run 3 um on past its track, beside in1 | +50 uV | +166 uV | -96 uV |
 
 ## Cause
 
-The half-size dummy cancels the switch's charge only if the wiring adds as much coupling from fb1_b into in1 as from fb1. In the drawing the dummy's gate pad and stub lay between its two in1 ends, and the extraction gave 0.48 fF from fb1_b to in1 against 0.23 fF from fb1. The balance is steep: with the 0.48 fF taken out of the extracted netlist the step read -958 uV at slow_cold, about 2.8 uV for each attofarad. Before this, while fb1_b still ran as a long line from the logic row, the step had read -1.16 mV, and the in1 to out2 coupling of layout-in1-feedback.md had masked the dummy's excess.
+The half-size dummy cancels the switch's charge only if the wiring adds as much coupling from fb1_b into in1 as from fb1, and it is at the kit's least width, so it cannot be trimmed in size. The balance is steep: with the 0.48 fF from fb1_b to in1 of one drawing taken out of its extracted netlist, the step moved from +372 to -958 uV at slow_cold, about 2.8 uV for each attofarad. Couplings of a few tenths of a femtofarad come from stubs that cross the channel next to in1's, so any change of placement in the rows moves them.
 
 ## Fix
 
-The inverter that makes fb1_b sits beside the dummy, so fb1_b is a short local net. The dummy's two ends are joined in metal1 on the far side from its gate and leave as one pin, on the side towards the switch, so its gate stub has in1 on one side only. Short gates get their pad 0.45 um off the contact, which takes the switch's gate further from in1, while the dummy's pad stays at 0.1 um. The extraction now gives 0.30 fF from fb1_b and 0.17 fF from fb1, and the step is -115, +44 and -266 uV. The margin at fast_hot is 34 uV, about 12 aF of wiring, so any change near the first switch must be checked on this bench.
+The wiring near the pair is set on purpose. The inverter that makes fb1_b sits beside the dummy, the dummy's two ends leave as one pin on the switch's side, the switch's gate pad stands 0.45 um off its contact, and the dummy's gate stub runs on 3 um past its track beside in1's stub. The extraction gives 0.37 fF from fb1_b to in1 and 0.23 fF from fb1, and each micrometre of the stub moves the step by about 220 uV at typical (4 um gave +259, +381 and +160 uV). Any change near the first switch must be checked on comparator_timing.
