@@ -97,7 +97,8 @@ bench's abstol went from 1e-12 to 1e-13 after these runs (doc/notes/chain-isolbo
 |---|---|
 | schematic (xschem leaf cells, spice/arbwake.spice above them) | netlisted, simulated at every corner |
 | schematic simulation | arbwake: OPEN; arbwake_comparator: OPEN |
-| layout, DRC, LVS, extracted simulation | not drawn yet (N/A) |
+| comparator layout (layout/arbwake_comparator.tcl, Magic) | drawn; DRC clean in the kit's KLayout deck, LVS match in netgen; its extraction (capacitance only) is simulated by every bench |
+| layout of the other blocks | not drawn (the specification draws only the comparator core) |
 | model | not built yet; model/threshold_replay.py replays a chain run against other thresholds |
 | routed logic | not built yet |
 
@@ -106,7 +107,9 @@ bench's abstol went from 1e-12 to 1e-13 after these runs (doc/notes/chain-isolbo
 | Command | What it does |
 |---|---|
 | `make sim` | netlists every cell and runs the chain bench at the typical corner at 5 mV, printing the decoded byte, the bit errors and the first data edge |
-| `make check` | netlists, runs the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
+| `make layout` | draws the comparator core in Magic into build/layout/arbwake_comparator.gds |
+| `make picture` | renders that layout to doc/layout.png with KLayout ($PYTHON_EXE) |
+| `make check` | netlists, draws the layout, runs the Python tests, then `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make phases` | the chain at 5 mV, typical, at 16 CLK phases, recorded in doc/records/phases_5mv.txt (outside CI) |
 | `make strong` | the chain at 100 mV, slow_cold and fast_hot, at 4 CLK phases, recorded in doc/records/strong_100mv.txt (outside CI) |
 | `make stimuli` | the chain at 5 mV, typical, with TOFF from 0 to 0.6 V and CLK 3% slow and fast, recorded in doc/records/stimuli_5mv.txt (outside CI) |
@@ -120,10 +123,12 @@ signoff/pending, which CI prints before it starts.
 
 ## Tools
 
-The flow needs these, all on PATH: xschem (netlists), ngspice 45 with the kit's OSDI models,
+The flow needs these, all on PATH: xschem (netlists), Magic (the comparator layout), ngspice 45 with the kit's OSDI models,
 Yosys with read_slang (the blanking logic), GNU make, Python 3 with pytest, and `signoff`, the
 project's sign-off tool, which runs the benches at every corner and judges each figure against
-signoff/arbwake.limits.toml and signoff/arbwake_comparator.limits.toml. The kit is IHP SG13G2 under `$PDK_ROOT`. `.ci/run` installs what is
+signoff/arbwake.limits.toml and signoff/arbwake_comparator.limits.toml, and which checks the
+layout's DRC and LVS with the kit's KLayout deck and netgen. `make picture` needs KLayout's Python
+module ($PYTHON_EXE); CI does not run it. The kit is IHP SG13G2 under `$PDK_ROOT`. `.ci/run` installs what is
 missing and works with an empty HOME.
 
 ## Layout of the repository
@@ -131,9 +136,10 @@ missing and works with an empty HOME.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells and their symbols, one schematic a cell |
+| layout/ | the comparator core's layout script (Magic Tcl) |
 | spice/arbwake.spice | the level above the leaf cells |
 | rtl/ | the blanking logic in SystemVerilog |
-| scripts/ | synthesis of the logic to kit cells, and its SPICE netlist |
+| scripts/ | synthesis of the logic to kit cells, its SPICE netlist, and the layout picture |
 | benches/ | ngspice testbenches, the chain's decoder and the post scripts that measure |
 | model/ | the threshold replay of chain runs (the chain model is not built yet) |
 | signoff/ | the specification table, the configuration and the pending list |
