@@ -280,12 +280,12 @@ otherwise).
        beside in1: +50, +166 and -96 uV (doc/notes/layout-dummy-balance.md).
      - switch_injection on the extracted core.
    * - L4
-     - The schematic's estimated wire loads (1 to 5 fF) were a tenth of the drawn ones: 16 to 37 fF on
+     - The schematic's estimated wire loads (1 to 5 fF) were a tenth of the drawn ones: 19 to 39 fF on
        the clock and phase nets, 50 fF on the plate, 0.61 fF from in1 to the TOFF plate. Extracted,
        the shortest phase gap grows from 2.3 to 4.0 ns (with the estimates) to 6.7 to 11.3 ns,
-       TOFF's share of the offset from 0.52 to 0.68 mV, and the offset of a nominal die at typical
-       from 0.56 to 0.87 mV. The chain at 5 mV typical then gave 4 errors at the bench's CLK phase,
-       where the schematic gave none.
+       TOFF's share of the offset at typical from 0.52 to 0.67 mV, and the mean offset over mismatch
+       at typical from 0.57 to 0.95 mV. The chain at 5 mV typical then gave 4 errors at the bench's
+       CLK phase, where the schematic gave none.
      - errors_5mv missed at the bench's phase
      - None in the circuit. Every comparator row is now judged on the extracted core, and the
        datasheet gives both sets of figures. The 5 mV errors are two edges of the data section just
@@ -306,5 +306,5 @@ otherwise).
        in2, positive feedback through two stages).
      - disturbs the last stages' resolution
      - The output gate sits beside the third inverter, and the second switch comes before the third:
-       0.3 fF from ph2 and 0.06 fF into in2 remain.
+       0.13 fF from ph2 and 0.06 fF into in2 remain.
      - comparator_timing and comparator_offset on the extracted core.
