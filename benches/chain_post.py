@@ -18,6 +18,8 @@ def main():
     print(f"supply_ua = {result.supply_ua:.3f}")
     print(f"delay_rise_us = {result.delay_rise_us:.2f}")
     print(f"delay_fall_us = {result.delay_fall_us:.2f}")
+    print(f"min_high_us = {result.min_high_us:.2f}")
+    print(f"min_low_us = {result.min_low_us:.2f}")
     print(f"edges = {result.edges}")
     print(f"missing = {result.missing}")
     print(f"extra = {result.extra}")

@@ -33,6 +33,8 @@ class Result:
     supply_ua: float
     delay_rise_us: float
     delay_fall_us: float
+    min_high_us: float
+    min_low_us: float
     decoded_byte: int
     sent_byte: int
 
@@ -201,6 +203,15 @@ def match_edges(edges, boundaries, delays, tolerance):
     return len(boundaries) - len(used_targets), len(edges) - len(used_edges)
 
 
+def narrowest_pulses(edges):
+    """(narrowest high, narrowest low) between consecutive edges of opposite sense; 0 where there is none."""
+    widths = {1: [], -1: []}
+    for (when, sense), (later, after) in zip(edges, edges[1:]):
+        if after == -sense:
+            widths[sense].append(later - when)
+    return tuple(min(widths[sense]) if widths[sense] else 0.0 for sense in (1, -1))
+
+
 def mean_current(time, current, start, end):
     """Mean of a current over [start, end] by the trapezoid rule."""
     points = [(when, value) for when, value in zip(time, current) if start <= when <= end]
@@ -241,6 +252,12 @@ def decode(wave):
     missing, extra = match_edges(judged, boundaries, usable, period)
     extra += len(early)
 
+    # pulses after the release, so the blanking's own edge bounds none of them
+    after_release = [edge for edge in edges if edge[0] > enable and edge is not release]
+    if release is not None:
+        after_release = [edge for edge in after_release if edge[0] > release[0]]
+    min_high, min_low = narrowest_pulses(after_release)
+
     shift = sum(known) / len(known) if known else 0.0
     threshold = logic_threshold(wave)
     received = [int(level_at(wave.time, wave.data, start + (index + 0.5) * CHIP_S + shift) > threshold)
@@ -258,6 +275,8 @@ def decode(wave):
         supply_ua=supply,
         delay_rise_us=math.nan if delays[1] is None else delays[1] * 1e6,
         delay_fall_us=math.nan if delays[-1] is None else delays[-1] * 1e6,
+        min_high_us=min_high * 1e6,
+        min_low_us=min_low * 1e6,
         decoded_byte=byte_of(bits_of(received)[PREAMBLE_BITS:]),
         sent_byte=byte_of(bits_of(chips)[PREAMBLE_BITS:]),
     )

@@ -357,11 +357,14 @@ def test_chain_post_prints_figures(tmp_path):
     done = run_post("chain_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert list(figures) == ["errors", "first_edge_ms", "supply_ua", "delay_rise_us", "delay_fall_us", "edges", "missing",
-                             "extra", "decoded_byte", "sent_byte"]
+    assert list(figures) == ["errors", "first_edge_ms", "supply_ua", "delay_rise_us", "delay_fall_us", "min_high_us",
+                             "min_low_us", "edges", "missing", "extra", "decoded_byte", "sent_byte"]
     assert figures["errors"] == "0"
     assert float(figures["first_edge_ms"]) == pytest.approx((edges[0][0] - EN_AT) * 1e3, abs=2e-4)
     assert float(figures["delay_rise_us"]) > float(figures["delay_fall_us"]) + 40
+    highs, lows = clean_widths(edges)
+    assert float(figures["min_high_us"]) == pytest.approx(min(highs) * 1e6, abs=0.01)
+    assert float(figures["min_low_us"]) == pytest.approx(min(lows) * 1e6, abs=0.01)
     assert int(figures["decoded_byte"]) == int(figures["sent_byte"]) == 0xB2
 
 
@@ -372,3 +375,61 @@ def test_power_up_post_needs_no_clock(tmp_path):
     done = run_post("power_up_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert float(done.stdout.split(" = ")[1]) == pytest.approx((edges[0][0] - EN_AT) * 1e3, abs=2e-4)
+
+
+def test_narrowest_pulses_known_answer():
+    edges = [(1e-3, 1), (1.2e-3, -1), (1.25e-3, 1), (1.3e-3, -1), (1.5e-3, 1)]
+    high, low = decode.narrowest_pulses(edges)
+    assert high == pytest.approx(50e-6) and low == pytest.approx(50e-6)
+    high, low = decode.narrowest_pulses([(0.0, 1), (80e-6, -1), (200e-6, 1), (230e-6, -1)])
+    assert (high, low) == (pytest.approx(30e-6), pytest.approx(120e-6))
+
+
+def test_narrowest_pulses_need_two_edges():
+    assert decode.narrowest_pulses([]) == (0.0, 0.0)
+    assert decode.narrowest_pulses([(1e-3, 1)]) == (0.0, 0.0)
+    assert decode.narrowest_pulses([(1e-3, 1), (1.1e-3, -1)]) == (pytest.approx(100e-6), 0.0)
+
+
+def clean_widths(edges):
+    return ([later - when for (when, sense), (later, _) in zip(edges, edges[1:]) if sense > 0],
+            [later - when for (when, sense), (later, _) in zip(edges, edges[1:]) if sense < 0])
+
+
+def test_clean_line_pulse_widths():
+    edges = clean_edges()
+    highs, lows = clean_widths(edges)
+    result = decode.decode(make_wave(edges))
+    assert result.min_high_us == pytest.approx(min(highs) * 1e6, abs=0.01)
+    assert result.min_low_us == pytest.approx(min(lows) * 1e6, abs=0.01)
+    # a single chip with the rising delay 51 us longer than the falling one
+    assert 125 - 51 - 31 < result.min_high_us < 125 - 51 + 31
+    assert 125 < result.min_low_us < 125 + 51 + 31
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_narrow_pulses_in_both_orders(first):
+    # shorten one single high chip to 40 us and, elsewhere, one single low chip to 50 us
+    edges = list(clean_edges())
+    highs = [index for index, ((when, sense), (later, _)) in enumerate(zip(edges, edges[1:]))
+             if sense > 0 and later - when < 100e-6]
+    lows = [index for index, ((when, sense), (later, _)) in enumerate(zip(edges, edges[1:]))
+            if sense < 0 and later - when < 200e-6]
+    high = highs[0] if first else highs[-1]
+    low = lows[-1] if first else lows[0]
+    assert abs(high - low) > 2
+    edges[high + 1] = (edges[high][0] + 40e-6, -1)
+    edges[low + 1] = (edges[low][0] + 50e-6, 1)
+    high_us, low_us = (width * 1e6 for width in decode.narrowest_pulses(edges))
+    assert (high_us, low_us) == (pytest.approx(40), pytest.approx(50))
+    result = decode.decode(make_wave(edges))
+    assert result.min_high_us == pytest.approx(40, abs=0.01)
+    assert result.min_low_us == pytest.approx(50, abs=0.01)
+
+
+def test_release_edge_bounds_no_pulse():
+    release = next_clock(1.68e-3)
+    clean = decode.decode(make_wave(clean_edges()))
+    result = decode.decode(make_wave([(release, 1), (release + PERIOD, -1)] + clean_edges()))
+    assert result.min_high_us == pytest.approx(clean.min_high_us, abs=0.01)
+    assert result.min_high_us > 1.5 * PERIOD * 1e6
