@@ -1,6 +1,7 @@
 """Replays a chain run's vsig against other slicing thresholds, at 16 CLK phases.
 
 usage: python3 model/threshold_replay.py RUN_FOLDER [RUN_FOLDER ...]
+       python3 model/threshold_replay.py --grid [--offset MV] [--rest-error MV] RUN_FOLDER [...]
 
 RUN_FOLDER holds the chain bench's data.txt and nodes.txt. vsig does not depend on the
 threshold (the averager loads it only through a gate), so each threshold is applied to the
@@ -21,6 +22,12 @@ PHASES = 16
 STEP_S = 0.25e-6
 OFFSET_V = 0.55e-3
 NODE_COLUMNS = ("time", "v(xdut.vsig)", "v(xdut.vthr)")
+SHARES = (0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
+AVERAGES_US = (150, 175, 200, 225, 250, 275, 300, 325)
+MIN_PULSE_S = 62.5e-6
+
+# the bench's own CLK starts at FIRST_CLK_S, which is phase 0 here
+BENCH_PHASE = 0
 
 
 def uniform(time, values, start, stop, step=STEP_S):
@@ -65,9 +72,47 @@ def errors(edges, boundaries, start):
     return missing + extra
 
 
-def sweep(grid, vsig, vthr, boundaries, start):
+def sweep(grid, vsig, vthr, boundaries, start, offset=OFFSET_V):
     period = 1 / CLK_HZ
-    return [errors(data_edges(grid, vsig, vthr, phase * period / PHASES), boundaries, start) for phase in range(PHASES)]
+    return [errors(data_edges(grid, vsig, vthr, phase * period / PHASES, offset), boundaries, start)
+            for phase in range(PHASES)]
+
+
+def judged_phase(grid, vsig, vthr, boundaries, start, phase, offset):
+    """(errors, narrowest pulse) at one CLK phase, pulses taken from the first sent boundary on."""
+    edges = data_edges(grid, vsig, vthr, phase / CLK_HZ / PHASES, offset)
+    narrowest = min(decode.narrowest_pulses([edge for edge in edges if edge[0] >= boundaries[0][0]]))
+    return errors(edges, boundaries, start), narrowest
+
+
+def weighted(rest, average, share):
+    """The comparator's threshold: rest + k (average - rest)."""
+    return [rest + share * (value - rest) for value in average]
+
+
+def grid_table(grid, vsig, boundaries, start, offset, rest_errors, bench_phase=None):
+    """{(k, tau_us): (failing phases of the worst rest error, bench phase passes)} over SHARES and AVERAGES_US.
+
+    A phase fails with any error or a DATA pulse narrower than half a chip.
+    """
+    rest = decode.level_at(grid, vsig, start - 10e-6)
+    table = {}
+    for tau_us in AVERAGES_US:
+        average = averaged(grid, vsig, tau_us * 1e-6, start - 100e-6)
+        for share in SHARES:
+            worst, bench_ok = 0, True
+            for rest_error in rest_errors:
+                threshold = weighted(rest + rest_error, average, share)
+                failing = 0
+                for phase in range(PHASES):
+                    count, narrowest = judged_phase(grid, vsig, threshold, boundaries, start, phase, offset)
+                    bad = count > 0 or narrowest < MIN_PULSE_S
+                    failing += bad
+                    if bad and phase == bench_phase:
+                        bench_ok = False
+                worst = max(worst, failing)
+            table[(share, tau_us)] = (worst, bench_ok)
+    return table
 
 
 def thresholds(grid, vsig, vthr_run, start):
@@ -95,22 +140,54 @@ def thresholds(grid, vsig, vthr_run, start):
     return found
 
 
+def load(folder):
+    folder = Path(folder)
+    wave = decode.read_waveform(folder / "data.txt")
+    nodes = decode.read_columns(folder / "nodes.txt", NODE_COLUMNS)
+    start, chips = decode.sent_chips(wave)
+    boundaries = decode.chip_boundaries(chips, start)
+    grid, vsig = uniform(nodes["time"], nodes["v(xdut.vsig)"], start - 200e-6, nodes["time"][-1])
+    _, vthr = uniform(nodes["time"], nodes["v(xdut.vthr)"], start - 200e-6, nodes["time"][-1])
+    return start, boundaries, grid, vsig, vthr
+
+
 def main(folders):
     for folder in folders:
-        folder = Path(folder)
-        wave = decode.read_waveform(folder / "data.txt")
-        nodes = decode.read_columns(folder / "nodes.txt", NODE_COLUMNS)
-        start, chips = decode.sent_chips(wave)
-        boundaries = decode.chip_boundaries(chips, start)
-        grid, vsig = uniform(nodes["time"], nodes["v(xdut.vsig)"], start - 200e-6, nodes["time"][-1])
-        _, vthr = uniform(nodes["time"], nodes["v(xdut.vthr)"], start - 200e-6, nodes["time"][-1])
-        print(f"{folder.name}")
+        start, boundaries, grid, vsig, vthr = load(folder)
+        print(f"{Path(folder).name}")
         for name, threshold in thresholds(grid, vsig, vthr, start).items():
             counts = sweep(grid, vsig, threshold, boundaries, start)
             print(f"  {name:52s} failing phases {sum(count > 0 for count in counts):2d} of {PHASES}, errors {counts}")
 
 
+def main_grid(folders, offset, rest_error):
+    rest_errors = sorted({-rest_error, 0.0, rest_error})
+    for folder in folders:
+        start, boundaries, grid, vsig, _ = load(folder)
+        table = grid_table(grid, vsig, boundaries, start, offset, rest_errors, BENCH_PHASE)
+        print(f"{Path(folder).name}: failing phases of {PHASES} (* the bench's own phase fails), offset "
+              f"{offset * 1e3:.2f} mV, rest error within {rest_error * 1e3:.2f} mV")
+        print("  k     " + "".join(f"{tau:>6d}" for tau in AVERAGES_US) + "  (average, us)")
+        for share in SHARES:
+            cells = [table[(share, tau)] for tau in AVERAGES_US]
+            print(f"  {share:4.2f}  " + "".join(f"{count:>5d}{' ' if ok else '*'}" for count, ok in cells))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
+    arguments = sys.argv[1:]
+    if not arguments:
         sys.exit(__doc__)
-    main(sys.argv[1:])
+    if arguments[0] == "--grid":
+        arguments, offset, rest_error = arguments[1:], 0.95e-3, 0.6e-3
+        while arguments and arguments[0] in ("--offset", "--rest-error"):
+            value = float(arguments[1]) * 1e-3
+            if arguments[0] == "--offset":
+                offset = value
+            else:
+                rest_error = value
+            arguments = arguments[2:]
+        if not arguments:
+            sys.exit(__doc__)
+        main_grid(arguments, offset, rest_error)
+    else:
+        main(arguments)

@@ -92,3 +92,38 @@ def test_garbled_nodes_fail(tmp_path):
     (tmp_path / "nodes.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(decode.DecodeError):
         replay.main([tmp_path])
+
+
+def test_weighted_threshold_known_answer():
+    assert replay.weighted(0.4, [0.4, 0.5, 0.6], 0.45) == pytest.approx([0.4, 0.445, 0.49])
+    assert replay.weighted(0.4, [0.6], 0.0) == pytest.approx([0.4])
+
+
+def test_judged_phase_of_a_clean_threshold():
+    time, _, vsig = signal()
+    boundaries = decode.chip_boundaries(CHIPS, START)
+    grid, sampled = replay.uniform(time, vsig, START - 200e-6, time[-1])
+    count, narrowest = replay.judged_phase(grid, sampled, [REST + STEP / 2] * len(grid), boundaries, START, 0, 0.0)
+    assert count == 0
+    # a single chip crosses half the step 62.6 us into its ring-up and 17.7 us into its ring-down
+    width = decode.CHIP_S - TAU * math.log(1 / (1 - 0.5 ** 0.5)) + TAU * math.log(1 / 0.5 ** 0.5)
+    assert abs(narrowest - width) < 1 / replay.CLK_HZ
+
+
+def test_grid_fails_every_phase_with_a_huge_offset():
+    time, _, vsig = signal()
+    boundaries = decode.chip_boundaries(CHIPS, START)
+    grid, sampled = replay.uniform(time, vsig, START - 200e-6, time[-1])
+    table = replay.grid_table(grid, sampled, boundaries, START, 2 * STEP, [0.0], replay.BENCH_PHASE)
+    assert set(table) == {(share, tau) for share in replay.SHARES for tau in replay.AVERAGES_US}
+    assert set(table.values()) == {(replay.PHASES, False)}
+
+
+def test_grid_takes_the_worst_rest_error():
+    time, _, vsig = signal()
+    boundaries = decode.chip_boundaries(CHIPS, START)
+    grid, sampled = replay.uniform(time, vsig, START - 200e-6, time[-1])
+    small = replay.grid_table(grid, sampled, boundaries, START, 0.5e-3, [0.0], replay.BENCH_PHASE)
+    both = replay.grid_table(grid, sampled, boundaries, START, 0.5e-3, [-STEP, 0.0], replay.BENCH_PHASE)
+    assert all(both[cell][0] >= small[cell][0] for cell in small)
+    assert all(both[cell][0] == replay.PHASES for cell in both if cell[0] <= 0.5)
