@@ -6,7 +6,6 @@ ren en_source en 1k
 
 xreference vdd 0 en iamp idet iavg icmp vcm bgood arbwake_reference
 xload_amp iamp iamp 0 0 sg13_lv_nmos w=6u l=8u ng=12
-xload_cmp icmp icmp 0 0 sg13_lv_nmos w=6u l=8u ng=12
 xbgood_load bgood 0 cparasitic c=10f
 
 * amplifier output
@@ -24,10 +23,27 @@ xdetector vdd 0 idet vcm va vsig arbwake_detector
 vdd_avg vdd_avg 0 pwl(0 0 10u {vdd})
 xaverager vdd_avg 0 iavg vsig vthr arbwake_averager
 xwire_vsig vsig 0 cparasitic c=10f
-
-* comparator input: c1 in series with the first inverter, about 0.8 GOhm at 32.768 kHz
-rcomparator vthr vsig 800meg
 xwire_vthr vthr 0 cparasitic c=8f
+
+* the drawn comparator as the load of vsig and vthr, clocked as in the chain from 2.51 ms
+* to 7 ms, over both steps. The gate opens and closes while the clock is low, so it cuts no
+* edge, and the burst that follows sees the comparator's idle load, to save the clock's cost.
+vclk clock 0 pulse(0 {vdd} 20u 20n 20n {0.5/32768-20n} {1/32768})
+vgate gate 0 pwl(0 0 2512u 0 2512.02u 1 7000u 1 7000.02u 0)
+bclk clk_source 0 v = v(clock)*v(gate)
+rclk clk_source clk 1k
+vreset reset_source 0 pwl(0 0 20u 0 20.02u {vdd})
+rreset reset_source resetb 1k
+vtoff toff_source 0 0.1
+rtoff toff_source toff 10k
+xcomparator vdd 0 icmp clk resetb vsig vthr toff cmp arbwake_comparator
+xwire_clk clk 0 cparasitic c=20f
+xwire_reset resetb 0 cparasitic c=5f
+xwire_cmp cmp 0 cparasitic c=5f
+
+* as in the chain: the isolbox diode of the detector hides a node without capacitance
+* behind 500 kOhm, which stopped the run on a clock edge at 3.42 ms with the default abstol
+.option rshunt=1e12 abstol=1e-13
 
 .control
 set num_threads=1

@@ -77,7 +77,7 @@ C {lab_pin.sym} 20 -560 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {long l, weak inversion} -60 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M6
 l=18u
-w=1u
+w=1.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -87,7 +87,7 @@ C {lab_pin.sym} 220 -590 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -530 0 1 {name=l22 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 -560 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 -560 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {l trims the time constant} 140 -515 0 0 0.2 0.2 {}
+T {w flattens tau over corners} 140 -515 0 0 0.2 0.2 {}
 T {level buffer} 500 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -560 0 0 {name=M7
 l=10u
@@ -290,13 +290,13 @@ T {p-well of triode and replica} 2690 -405 0 0 0.2 0.2 {}
 T {capacitors} 3000 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3100 -560 0 0 {name=C1
 model=cap_cmim
-w=81.5u
-l=81.5u
+w=113u
+l=113u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3100 -590 0 1 {name=l87 sig_type=std_logic lab=VTHR}
 C {lab_pin.sym} 3100 -530 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {10 pf} 3040 -515 0 0 0.2 0.2 {}
+T {19 pf, sets tau near 200 us} 3040 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 -560 0 0 {name=C2
 model=cap_cmim
 w=13u

@@ -1,0 +1,36 @@
+# Averager: time constant held in a narrow band over corners
+
+## Symptom
+
+With the weighted threshold (rest + k (vthr - rest)), the replay of chain runs at 10 mV slow_cold
+fails at most CLK phases once the averager's time constant exceeds about 225 us, while fast_hot
+must stay at 175 us or more for the averager_time_constant row. The cell gave 232, 272 and 187 us
+at typical, slow_cold and fast_hot (averager_step with a 250 MOhm stand-in for the comparator's
+input, schematic), a spread of 1.45 between slow_cold and fast_hot.
+
+## Cause
+
+The triode's gate comes from a replica that carries the current of M6. At that current the replica
+and the triode sit in weak inversion, where the triode's conductance follows the reference's
+current over thermal voltage. The reference current moves by 1.9 times between slow_cold and
+fast_hot (rppd and temperature), which the thermal voltage only partly cancels.
+
+## Fix
+
+M6 at 1.75 um instead of 1 um raises the replica current and moves the replica towards moderate
+inversion, where the conductance depends less on the current. C1 grows from 10 pF to 19 pF
+(113 um square) to bring the time constant back near 200 us.
+
+| M6 width, C1 | typical | slow_cold | fast_hot | offset at fast_hot |
+|---|---|---|---|---|
+| 1 um, 10 pF (before) | 232 us | 272 us | 187 us | 0.71 mV |
+| 1.5 um, 10 pF | 147 us | 164 us | 129 us | 1.04 mV |
+| 2 um, 10 pF | 78 us | 91 us | 83 us | 2.57 mV |
+| 1.75 um, 19 pF (kept) | 206 us | 182 us | 199 us | 1.38 mV |
+
+Figures from averager_step with the 250 MOhm stand-in (signoff sim, schematic). With the drawn
+comparator itself as the load, clocked over both steps, typical gave 207.7 us (signoff sim of
+averager_step, extracted comparator). The averager's own offset (vthr above vsig at rest) grows
+with the replica current, to 1.38 mV at fast_hot. It raises the weighted threshold by k times
+that, an upward error that costs sensitivity only. Twice the current was not kept because its
+offset reached 2.6 mV.
