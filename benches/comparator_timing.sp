@@ -39,6 +39,10 @@ rtoff toff_source toff 10k
 vthr thr_source 0 {threshold}
 rthr thr_source vthr 100k
 cthr vthr 0 10p
+* vrest stands for the detector's replica pole
+vrest rest_source 0 {threshold}
+rrest rest_source vrest 100k
+crest vrest 0 6.6p
 vsig sig_source 0 pwl(0 {threshold+30m} {period+2u} {threshold+30m} {period+2.1u} {threshold-30m}
 + {2*period+2u} {threshold-30m} {2*period+2.1u} {threshold+near}
 + {4*period+2u} {threshold+near} {4*period+2.1u} {threshold+near+5m})
@@ -46,7 +50,7 @@ rsig sig_source vsig 100k
 csig vsig 0 10p
 
 * device under test
-xcmp vdd 0 icmp clk resetb vsig vthr toff cmp arbwake_comparator
+xcmp vdd 0 icmp clk resetb vsig vthr vrest toff cmp arbwake_comparator
 ccmp cmp 0 10f
 
 .control

@@ -1,6 +1,9 @@
 # make layout runs this in magic with the kit's magicrc; units are microns
 cd $::env(LAYOUT_DIR)
 
+# C1's units on plate_thr, out of ten; the schematic's C1_thr has the same m
+set threshold_units 5
+
 # pitches and clearances
 set track_pitch 0.7
 set track_width 0.3
@@ -82,10 +85,18 @@ set logic_pmos {
     {xflop.Mq2p 0.13 0.5 1 {CMP slave q_mid}}
 }
 
-# inverters and switches; the first inverter sits beside the capacitors, past the clocked switches,
-# the dummy's driver beside the dummy, so that fb1_b follows fb1 with no long wire, and the
-# output gate beside the third inverter, so that out3 stays short and off the clock lines
+# inverters and switches; the input switches come first, so that sample, ph2_b and the input
+# lines end before the second stage, and the first inverter sits beside the capacitors, its
+# pmos past its starving device and away from the fb1 driver. The dummy's driver stands beside
+# the dummy, so that fb1_b follows fb1 with no long wire, and the output gate beside the third
+# inverter, so that out3 stays short and off the clock lines
 set analog_nmos {
+    {Msignal_n 0.13 0.3 1 {VSIG sample plate_thr}}
+    {Mthreshold_n 0.13 0.3 1 {VTHR ph2 plate_thr}}
+    {Msignal_rest_n 0.13 0.3 1 {VSIG sample plate_rest}}
+    {Mrest_n 0.13 0.3 1 {VREST ph2 plate_rest}}
+    {Moffset_low 0.13 0.3 1 {VSS sample offset_plate}}
+    {Moffset_n 0.13 0.3 1 {TOFF ph2 offset_plate}}
     {Mstarve3n 4 0.5 4 {bottom3 nbias VSS}}
     {Minv3n 2 2 1 {out3 in3 bottom3}}
     {Mgate_n1 1 0.15 1 {gate_b ph2 gate_mid}}
@@ -93,10 +104,6 @@ set analog_nmos {
     {Mdata_n 1 0.15 1 {data gate_b VSS}}
     {Mstarve2n 4 0.5 8 {bottom2 nbias VSS}}
     {Minv2n 2 2 1 {out2 in2 bottom2}}
-    {Msignal_n 0.13 0.3 1 {VSIG sample plate}}
-    {Mthreshold_n 0.13 0.3 1 {VTHR ph2 plate}}
-    {Moffset_low 0.13 0.3 1 {VSS sample offset_plate}}
-    {Moffset_n 0.13 0.3 1 {TOFF ph2 offset_plate}}
     {Mswitch2 0.13 0.3 1 {in2 fb23 out2}}
     {Mswitch3 0.13 0.3 1 {in3 fb23 out3}}
     {Mfb1b_n 0.13 0.15 1 {fb1_b fb1 VSS}}
@@ -106,6 +113,11 @@ set analog_nmos {
     {Mstarve1n 4 0.5 8 {bottom1 nbias1 VSS}}
 }
 set analog_pmos {
+    {Msignal_p 0.13 0.6 1 {VSIG sample_b plate_thr}}
+    {Mthreshold_p 0.13 0.6 1 {VTHR ph2_b plate_thr}}
+    {Msignal_rest_p 0.13 0.6 1 {VSIG sample_b plate_rest}}
+    {Mrest_p 0.13 0.6 1 {VREST ph2_b plate_rest}}
+    {Moffset_p 0.13 0.6 1 {TOFF ph2_b offset_plate}}
     {Mstarve3p 4 0.5 3 {top3 pbias VDD}}
     {Minv3p 1 0.15 1 {out3 in3 top3}}
     {Mgate_p1 1 0.15 1 {gate_b out3 VDD}}
@@ -113,21 +125,19 @@ set analog_pmos {
     {Mdata_p 1 0.15 1 {data gate_b VDD}}
     {Mstarve2p 4 0.5 7 {top2 pbias VDD}}
     {Minv2p 1 0.15 1 {out2 in2 top2}}
-    {Msignal_p 0.13 0.6 1 {VSIG sample_b plate}}
-    {Mthreshold_p 0.13 0.6 1 {VTHR ph2_b plate}}
-    {Moffset_p 0.13 0.6 1 {TOFF ph2_b offset_plate}}
     {Mfb1b_p 0.13 0.3 1 {fb1_b fb1 VDD}}
-    {Minv1p 1 0.15 1 {out1 in1 top1}}
-    {Mstarve1p 4 0.5 7 {top1 pbias1 VDD}}
+    {Mstarve1p 4 0.5 7 {VDD pbias1 top1}}
+    {Minv1p 1 0.15 1 {top1 in1 out1}}
 }
 
-set ports {VDD VSS IBIAS CLK RESETB VSIG VTHR TOFF CMP}
+set ports {VDD VSS IBIAS CLK RESETB VSIG VTHR VREST TOFF CMP}
 
 # nets that switch with the clock keep to their own band of tracks and spine columns; the
 # steady bias and input lines sit between the inverter outputs and in1
 set clocked {CLK clk_b clk_buf fb1 fb1_b fb1_mid fb23 d1 ds sample sample_b dp dp_mid ph2 ph2_b
     gate_b gate_mid data out3 CMP RESETB reset master slave master_out master_back master_mid q_mid}
-set steady {IBIAS nbias nbias1 pbias pbias1 VSIG VTHR TOFF VDD}
+set steady {IBIAS nbias nbias1 pbias pbias1 VSIG VTHR VREST TOFF VDD}
+set bias_lines {nbias nbias1 pbias pbias1}
 
 # helpers
 
@@ -310,26 +320,52 @@ proc place_row {type devices x0 edge rail_y} {
 
 # channel
 
-# left-edge track assignment in bands from the bottom: clocked nets, the ground track as a
-# shield, the swinging analog nets, the steady lines, and in1 alone on top. IBIAS keeps below
-# the ground track too, because a bias line beside it bypasses the filter between them and
-# carries the inverters' kicks into the reference
+# left-edge track assignment in bands from the bottom: out1, the clocked nets, the ground
+# track as a shield, the swinging analog nets, the steady lines, in1, and offset_plate above
+# a ground track on top.
+# out1 takes the bottom track so that its stubs stay short and do not run beside in1's stubs
+# across the channel. in1's stubs cross every track below it, and any coupling to offset_plate
+# adds to Cofs, so offset_plate sits where only the first inverter's pmos gate crosses it.
+# IBIAS keeps below the ground track, because a bias line beside it bypasses the filter between
+# them and carries the inverters' kicks into the reference. The bias lines take a track each,
+# with a ground track between them and another under in1. fb23 is packed first in its band,
+# which shortens the gate stubs of the second and third switches beside in2 and in3.
 proc assign_tracks {spine_x right} {
-    global pins clocked steady
-    set bands {{} {} {} {}}
+    global pins clocked steady bias_lines
+    set bands {{} {} {} {} {} {}}
     foreach net [array names pins] {
         if {$net eq "VSS"} continue
         set xs {}
         foreach pin $pins($net) {lappend xs [lindex $pin 0]}
         if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
-        set band [expr {$net in $clocked || $net eq "IBIAS" ? 0 : ($net eq "in1" ? 3 : ($net in $steady ? 2 : 1))}]
+        if {$net eq "out1"} {
+            set band 0
+        } elseif {$net in $clocked || $net eq "IBIAS"} {
+            set band 1
+        } elseif {$net eq "in1"} {
+            set band 4
+        } elseif {$net eq "offset_plate"} {
+            set band 5
+        } elseif {$net in $steady} {
+            set band 3
+        } else {
+            set band 2
+        }
         lset bands $band [linsert [lindex $bands $band] end [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]
     }
+    set vss_x [dict get $spine_x VSS]
     set tracks {}
     set base 0
-    foreach band $bands shield {1 0 0 0} {
+    set shields 0
+    set top_shield [expr {[llength [lindex $bands 5]] > 0}]
+    foreach band $bands shield [list 0 1 0 0 $top_shield 0] {
+        set spans [lsort -real -index 1 $band]
+        set spans [concat [lmap span $spans {expr {[lindex $span 0] eq "fb23" ? $span : [continue]}}] \
+            [lmap span $spans {expr {[lindex $span 0] eq "fb23" ? [continue] : $span}}]]
+        set alone [lmap span $spans {expr {[lindex $span 0] in $bias_lines ? $span : [continue]}}]
+        set spans [lmap span $spans {expr {[lindex $span 0] in $bias_lines ? [continue] : $span}}]
         set ends {}
-        foreach span [lsort -real -index 1 $band] {
+        foreach span $spans {
             lassign $span net x1 x2
             set chosen -1
             for {set t 0} {$t < [llength $ends]} {incr t} {
@@ -344,8 +380,23 @@ proc assign_tracks {spine_x right} {
             dict set tracks $net [list [expr {$base + $chosen}] $x1 $x2]
         }
         incr base [llength $ends]
-        if {$shield} {
-            dict set tracks VSS [list $base [dict get $spine_x VSS] $right]
+
+        set above [lindex [lsearch -inline -index 0 [lindex $bands 4] in1] 2]
+        foreach span $alone {
+            lassign $span net x1 x2
+            dict set tracks $net [list $base $x1 $x2]
+            incr base
+            set next [lindex $alone [expr {[lsearch -index 0 $alone $net] + 1}] 2]
+            if {$next eq ""} {set next $above}
+            if {$next eq ""} continue
+            dict set tracks VSS#[incr shields] [list $base [expr {min($x1, $vss_x)}] [expr {max($x2, $next)}]]
+            incr base
+        }
+        if {$shield && ![dict exists $tracks VSS]} {
+            dict set tracks VSS [list $base $vss_x $right]
+            incr base
+        } elseif {$shield} {
+            dict set tracks VSS#[incr shields] [list $base $vss_x [lindex $band 0 2]]
             incr base
         }
     }
@@ -372,6 +423,7 @@ proc draw_channel {tracks y0 spine_x} {
                 cut via3 $x $y
             }
         }
+        set net [lindex [split $net #] 0]
         if {[dict exists $spine_x $net]} {
             global spine_reach
             dict lappend spine_reach $net $y
@@ -387,7 +439,7 @@ proc draw_channel {tracks y0 spine_x} {
 namespace eval cap_array {
     variable pitch 7.16
     variable unit 5.72
-    variable offset_unit 1.25
+    variable offset_unit 1.17
     variable plate_size 6.92
     variable band 1.3
     variable bar 2.0
@@ -418,7 +470,7 @@ proc cap_array::dummy {x y} {
 # strap two neighbouring units on metal5 and metal6
 # the straps are 2 um bars instead of full fills. A Metal5 shape wider than
 # 10 um both ways would need 0.6 um (M5.f) to the dummies and break the pitch.
-proc cap_array::strap {x y direction} {
+proc cap_array::strap {x y direction {layers {metal5 metal6}}} {
     variable pitch
     variable plate_size
     variable bar
@@ -426,17 +478,38 @@ proc cap_array::strap {x y direction} {
     set middle [expr {$plate_size / 2.0}]
     if {$direction eq "right"} {
         set cy [expr {$y + $middle}]
-        rect metal5 [expr {$x + $plate_size - 0.3}] [expr {$cy - $half}] \
-            [expr {$x + $pitch + 0.3}] [expr {$cy + $half}]
-        rect metal6 [expr {$x + 6.0}] [expr {$cy - $half}] \
-            [expr {$x + $pitch + 0.92}] [expr {$cy + $half}]
+        if {"metal5" in $layers} {
+            rect metal5 [expr {$x + $plate_size - 0.3}] [expr {$cy - $half}] \
+                [expr {$x + $pitch + 0.3}] [expr {$cy + $half}]
+        }
+        if {"metal6" in $layers} {
+            rect metal6 [expr {$x + 6.0}] [expr {$cy - $half}] \
+                [expr {$x + $pitch + 0.92}] [expr {$cy + $half}]
+        }
     } else {
         set cx [expr {$x + $middle}]
-        rect metal5 [expr {$cx - $half}] [expr {$y + $plate_size - 0.3}] \
-            [expr {$cx + $half}] [expr {$y + $pitch + 0.3}]
-        rect metal6 [expr {$cx - $half}] [expr {$y + 6.0}] \
-            [expr {$cx + $half}] [expr {$y + $pitch + 0.92}]
+        if {"metal5" in $layers} {
+            rect metal5 [expr {$cx - $half}] [expr {$y + $plate_size - 0.3}] \
+                [expr {$cx + $half}] [expr {$y + $pitch + 0.3}]
+        }
+        if {"metal6" in $layers} {
+            rect metal6 [expr {$cx - $half}] [expr {$y + 6.0}] \
+                [expr {$cx + $half}] [expr {$y + $pitch + 0.92}]
+        }
     }
+}
+
+# a dummy under a c1 column leaves a lane at its left for the bottom plate tab of the unit
+# above, and ties its own metal5 to its metal6 with a TopVia1, since it cannot be strapped
+# on metal5 across the lane
+proc cap_array::feedthrough {x y} {
+    variable plate_size
+    variable unit
+    rect metal5 [expr {$x + 1.24}] $y [expr {$x + $plate_size}] [expr {$y + $plate_size}]
+    set inset [expr {($plate_size - $unit) / 2.0 + 0.2}]
+    rect metal6 [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $plate_size - $inset}] [expr {$y + $plate_size - $inset}]
+    set middle [expr {$plate_size / 2.0 + 0.62}]
+    rect via5 [expr {$x + $middle - 0.31}] [expr {$y + $middle - 0.31}] [expr {$x + $middle + 0.31}] [expr {$y + $middle + 0.31}]
 }
 
 # via4 in the band under row 0 with a metal4 tail to the bottom edge
@@ -476,58 +549,91 @@ proc cap_array::top_plate_exit {x row0 y0 mirror {island 1}} {
 }
 
 # c1 and cofs in one array ringed by dummies; c2 and c3 sit apart, since beside the c1
-# block their plates coupled the second inverter's output back into in1 (positive feedback)
+# block their plates coupled the second inverter's output back into in1 (positive feedback).
+# C1's units take whole columns, thr (T) and rest (R) mirrored about the centre column, so
+# that a gradient along the rows does not move the weight; an odd count puts the unpaired
+# unit in the centre column, strapped along its row
 proc capacitor_array {x0 y0} {
     namespace upvar cap_array pitch pitch unit unit offset_unit offset_unit \
         plate_size plate_size band band
+    global threshold_units
 
     set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit]
     # makecell skips the generator's 2 um minimum, which the KLayout deck does not have
     set offset_cell [magic::gencell_makecell sg13g2::cap_cmim w $offset_unit l $offset_unit]
 
-    # floor plan
-    set plan {
-        {D D D Cofs D D D}
-        {D C1 C1 C1 C1 C1 D}
-        {D C1 C1 C1 C1 C1 D}
-        {D D D D D D D}
+    # floor plan: F is a dummy with a tab lane, row 0 is the bottom
+    set plans {
+        4 {{D F F Cofs F F D} {D R T R T R D} {D R T R T R D} {D D D D D D D}}
+        5 {{D F F Cofs F F D} {D R T R T R D} {D R T T T R D} {D D D D D D D}}
     }
+    if {![dict exists $plans $threshold_units]} {
+        error "no capacitor array for $threshold_units threshold units"
+    }
+    set plan [dict get $plans $threshold_units]
+    set names {T C1_thr R C1_rest}
+    set plates {T plate_thr R plate_rest}
+
     set row0 [expr {$y0 + $band}]
     for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column < 7} {incr column} {
             set kind [lindex $plan $row $column]
             set x($column) [expr {$x0 + $column * $pitch}]
             set y($row) [expr {$row0 + $row * $pitch}]
-            if {$kind eq "D"} {
-                cap_array::dummy $x($column) $y($row)
-            } elseif {$kind ne "Cofs"} {
-                cap_array::place $unit_cell ${kind}_${row}_${column} $x($column) $y($row)
+            switch $kind {
+                D {cap_array::dummy $x($column) $y($row)}
+                F {cap_array::feedthrough $x($column) $y($row)}
+                T - R {cap_array::place $unit_cell [dict get $names $kind]_${row}_${column} $x($column) $y($row)}
             }
         }
     }
 
-    # straps between like units
+    # straps: every c1 top plate is in1, bottom plates only within a group, and the
+    # lane dummies only on metal6
     for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column < 7} {incr column} {
             set kind [lindex $plan $row $column]
-            if {$kind eq "Cofs"} continue
-            if {$column < 6 && [lindex $plan $row [expr {$column + 1}]] eq $kind} {
-                cap_array::strap $x($column) $y($row) right
-            }
-            if {$row < 3 && [lindex $plan [expr {$row + 1}] $column] eq $kind} {
-                cap_array::strap $x($column) $y($row) up
+            foreach direction {right up} dr {0 1} dc {1 0} {
+                set next_row [expr {$row + $dr}]
+                set next_column [expr {$column + $dc}]
+                if {$next_row > 3 || $next_column > 6} continue
+                set other [lindex $plan $next_row $next_column]
+                set pair [list $kind $other]
+                if {$kind in {T R} && $other in {T R}} {
+                    set layers [expr {$kind eq $other ? {metal5 metal6} : {metal6}}]
+                } elseif {$kind in {D F} && $other in {D F}} {
+                    set layers [expr {$pair eq {D D} ? {metal5 metal6} : {metal6}}]
+                } else {
+                    continue
+                }
+                cap_array::strap $x($column) $y($row) $direction $layers
             }
         }
     }
 
-    # centre slot with Cofs, the C1 bottom plate and the in1 exit
+    # bottom plate tabs of the first c1 row through the lanes of row 0; the centre lane sits
+    # right of in1's exit
+    set result [dict create]
+    for {set column 1} {$column < 6} {incr column} {
+        set net [dict get $plates [lindex $plan 1 $column]]
+        set lane [expr {$x($column) + ($column == 3 ? 3.3 : 0.0)}]
+        cap_array::tab $lane [expr {$lane + 1.0}] $row0 [expr {$y(1) + 0.3}]
+        dict set result $net#$column [format %.3f [cap_array::drop [expr {$lane + 0.5}] $row0 $y0]]
+    }
+
+    # centre slot: Cofs, the lane, then in1's exit, so that the driven tab stands between
+    # offset_plate and in1, in1 reaches Cofs only from above, and offset_plate lands left of
+    # in1. The two TopMetal1 strips keep the 1.64 um TopMetal1 space from each other and
+    # from the lane dummies.
     set slot $x(3)
-    cap_array::place $offset_cell Cofs [expr {$slot + 3.8}] [expr {$row0 + 0.3}]
-    # the generated 1.25 um unit has a contact too small for a Vmim cut, which
+    set centre_x [expr {$slot + 1.7}]
+    set offset_half [expr {$offset_unit / 2.0 + 0.6}]
+    set centre_y [expr {$row0 + 0.3 + $offset_half}]
+    set offset_x [expr {$centre_x - $offset_half}]
+    cap_array::place $offset_cell Cofs $offset_x [expr {$row0 + 0.3}]
+    # the generated 1.17 um unit has a contact too small for a Vmim cut, which
     # leaves its top plate open. Its contact is widened to 1.14 um inside the
     # cell, keeping 0.36 um of MIM around one cut. Editing returns to the top cell.
-    set centre_x [expr {$slot + 3.8 + 1.225}]
-    set centre_y [expr {$row0 + 0.3 + 1.225}]
     select cell Cofs
     edit
     cap_array::rect mimcc [expr {$centre_x - 0.57}] [expr {$centre_y - 0.57}] \
@@ -536,25 +642,18 @@ proc capacitor_array {x0 y0} {
     edit
     select clear
 
-    cap_array::tab $slot [expr {$slot + 1.0}] $row0 [expr {$y(1) + 0.3}]
-    set landing(plate) [cap_array::drop [expr {$slot + 0.5}] $row0 $y0]
-    cap_array::rect metal6 [expr {$slot + 2.0}] [expr {$row0 + 0.3}] \
-        [expr {$slot + 5.9}] [expr {$y(1) + 1.04}]
-    cap_array::tab [expr {$slot + 2.2}] [expr {$slot + 3.2}] $row0 [expr {$row0 + 1.5}]
-    cap_array::rect via5 [expr {$slot + 2.39}] [expr {$row0 + 0.8}] \
-        [expr {$slot + 3.01}] [expr {$row0 + 1.42}]
-    set landing(in1) [cap_array::drop [expr {$slot + 2.7}] $row0 $y0]
-    cap_array::tab [expr {$slot + 4.625}] [expr {$slot + 5.425}] $row0 [expr {$row0 + 0.5}]
-    set landing(offset_plate) [cap_array::drop [expr {$slot + 5.025}] $row0 $y0]
+    cap_array::rect metal6 [expr {$centre_x - 0.82}] $centre_y [expr {$centre_x + 0.82}] [expr {$y(1) + 2.5}]
+    cap_array::rect metal6 [expr {$slot + 4.48}] [expr {$row0 + 0.3}] [expr {$slot + 6.12}] [expr {$y(1) + 2.5}]
+    cap_array::tab [expr {$slot + 4.6}] [expr {$slot + 5.7}] $row0 [expr {$row0 + 1.5}]
+    cap_array::rect via5 [expr {$slot + 4.9}] [expr {$row0 + 0.8}] \
+        [expr {$slot + 5.52}] [expr {$row0 + 1.42}]
+    dict set result in1 [format %.3f [cap_array::drop [expr {$slot + 5.15}] $row0 $y0]]
+    cap_array::tab [expr {$centre_x - 0.4}] [expr {$centre_x + 0.4}] $row0 [expr {$row0 + 0.5}]
+    dict set result offset_plate [format %.3f [cap_array::drop $centre_x $row0 $y0]]
 
     # dummy ring ties, one at each side for symmetry
-    set landing(VSS) [cap_array::top_plate_exit $x(0) $row0 $y0 0 0]
+    dict set result VSS [format %.3f [cap_array::top_plate_exit $x(0) $row0 $y0 0 0]]
     cap_array::top_plate_exit $x(6) $row0 $y0 1 0
-
-    set result [dict create]
-    foreach net {VSS plate in1 offset_plate} {
-        dict set result $net [format %.3f $landing($net)]
-    }
     return $result
 }
 
@@ -709,10 +808,11 @@ dict for {net n} $count {
 
 # spine columns: quiet nets, the supply straps, then the clocked nets nearest the rows. data,
 # the flip-flop's weakly driven input, comes first after the VDD strap, with RESETB, which
-# stays put while the comparator runs, on its other side
+# stays put while the comparator runs, on its other side. The input lines run between the
+# bias lines, since the bias columns span two sections and coupled to each other there.
 set spine_x {}
 set x 0.5
-set first {data RESETB}
+set first {data RESETB IBIAS VSIG nbias VTHR nbias1 VREST pbias TOFF pbias1}
 set shared [concat [lmap net $first {expr {$net in $shared ? $net : [continue]}}] \
     [lmap net $shared {expr {$net in $first ? [continue] : $net}}]]
 foreach group {quiet supply clocked} {

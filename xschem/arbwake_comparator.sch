@@ -11,8 +11,9 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=CLK}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=RESETB}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=VSIG}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=VTHR}
-C {ipin.sym} -400 -320 0 0 {name=p8 lab=TOFF}
-C {opin.sym} -400 -280 0 0 {name=p9 lab=CMP}
+C {ipin.sym} -400 -320 0 0 {name=p10 lab=VREST}
+C {ipin.sym} -400 -280 0 0 {name=p8 lab=TOFF}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=CMP}
 T {bias} -160 -810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -700 0 0 {name=Mdiode
 l=4u
@@ -349,15 +350,16 @@ C {lab_pin.sym} 1600 -100 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {4 units, twice the pmos cap, so
 triode at the trip point} 1520 -55 0 0 0.2 0.2 {}
 T {capacitors} 1940 -810 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -700 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 2000 -700 0 0 {name=C1_thr
 model=cap_cmim
 w=5.72e-6
 l=5.72e-6
-m=10
+m=5
 spiceprefix=X}
 C {lab_pin.sym} 2000 -730 0 0 {name=l97 sig_type=std_logic lab=in1}
-C {lab_pin.sym} 2000 -670 0 0 {name=l98 sig_type=std_logic lab=plate}
-T {ten 50 fF units, 0.5 pF} 1940 -655 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 -670 0 0 {name=l98 sig_type=std_logic lab=plate_thr}
+T {N_THR of C1's ten 50 fF units,
+m here and 10 - m in C1_rest} 1940 -655 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -500 0 0 {name=C2
 model=cap_cmim
 w=5.72e-6
@@ -378,14 +380,25 @@ C {lab_pin.sym} 2000 -270 0 0 {name=l102 sig_type=std_logic lab=out2}
 T {two units, 0.1 pF} 1940 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -100 0 0 {name=Cofs
 model=cap_cmim
-w=1.25e-6
-l=1.25e-6
+w=1.17e-6
+l=1.17e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2000 -130 0 0 {name=l103 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 2000 -70 0 0 {name=l104 sig_type=std_logic lab=offset_plate}
-T {about 2.5 fF, 5 mV per volt of
-TOFF} 1940 -55 0 0 0.2 0.2 {}
+T {about 2.2 fF, and 0.3 fF more from its
+1.64 um top plate and wiring when
+drawn, 5 mV per volt of TOFF} 1940 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=C1_rest
+model=cap_cmim
+w=5.72e-6
+l=5.72e-6
+m=5
+spiceprefix=X}
+C {lab_pin.sym} 2000 70 0 0 {name=l292 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 2000 130 0 0 {name=l293 sig_type=std_logic lab=plate_rest}
+T {the rest of C1, weights VREST
+by 1 - N_THR/10} 1940 145 0 0 0.2 0.2 {}
 T {feedback switches} 2360 -810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -700 0 0 {name=Mswitch1
 l=0.13u
@@ -452,7 +465,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2860 -730 0 1 {name=l121 sig_type=std_logic lab=VSIG}
 C {lab_pin.sym} 2820 -700 0 0 {name=l122 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 2860 -670 0 1 {name=l123 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2860 -670 0 1 {name=l123 sig_type=std_logic lab=plate_thr}
 C {lab_pin.sym} 2860 -700 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {transmission gates pass 0.1 to 0.85
 V} 2780 -655 0 0 0.2 0.2 {}
@@ -464,7 +477,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2860 -530 0 1 {name=l125 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2860 -530 0 1 {name=l125 sig_type=std_logic lab=plate_thr}
 C {lab_pin.sym} 2820 -500 0 0 {name=l126 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} 2860 -470 0 1 {name=l127 sig_type=std_logic lab=VSIG}
 C {lab_pin.sym} 2860 -500 0 1 {name=l128 sig_type=std_logic lab=VDD}
@@ -480,7 +493,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2860 -330 0 1 {name=l129 sig_type=std_logic lab=VTHR}
 C {lab_pin.sym} 2820 -300 0 0 {name=l130 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 2860 -270 0 1 {name=l131 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2860 -270 0 1 {name=l131 sig_type=std_logic lab=plate_thr}
 C {lab_pin.sym} 2860 -300 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {as the signal gate} 2780 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -100 0 0 {name=Mthreshold_p
@@ -491,7 +504,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2860 -130 0 1 {name=l133 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2860 -130 0 1 {name=l133 sig_type=std_logic lab=plate_thr}
 C {lab_pin.sym} 2820 -100 0 0 {name=l134 sig_type=std_logic lab=ph2_b}
 C {lab_pin.sym} 2860 -70 0 1 {name=l135 sig_type=std_logic lab=VTHR}
 C {lab_pin.sym} 2860 -100 0 1 {name=l136 sig_type=std_logic lab=VDD}
@@ -535,6 +548,59 @@ C {lab_pin.sym} 3240 -700 0 0 {name=l146 sig_type=std_logic lab=ph2_b}
 C {lab_pin.sym} 3280 -670 0 1 {name=l147 sig_type=std_logic lab=TOFF}
 C {lab_pin.sym} 3280 -700 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {as the signal gate} 3200 -655 0 0 0.2 0.2 {}
+T {rest switches} 3200 -410 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -300 0 0 {name=Msignal_rest_n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 -330 0 1 {name=l294 sig_type=std_logic lab=VSIG}
+C {lab_pin.sym} 3240 -300 0 0 {name=l295 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 3280 -270 0 1 {name=l296 sig_type=std_logic lab=plate_rest}
+C {lab_pin.sym} 3280 -300 0 1 {name=l297 sig_type=std_logic lab=VSS}
+T {as Msignal_n} 3200 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 -100 0 0 {name=Msignal_rest_p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 -130 0 1 {name=l298 sig_type=std_logic lab=plate_rest}
+C {lab_pin.sym} 3240 -100 0 0 {name=l299 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 3280 -70 0 1 {name=l300 sig_type=std_logic lab=VSIG}
+C {lab_pin.sym} 3280 -100 0 1 {name=l301 sig_type=std_logic lab=VDD}
+T {as Msignal_p} 3200 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3260 100 0 0 {name=Mrest_n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 70 0 1 {name=l302 sig_type=std_logic lab=VREST}
+C {lab_pin.sym} 3240 100 0 0 {name=l303 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 3280 130 0 1 {name=l304 sig_type=std_logic lab=plate_rest}
+C {lab_pin.sym} 3280 100 0 1 {name=l305 sig_type=std_logic lab=VSS}
+T {as the signal gate} 3200 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 300 0 0 {name=Mrest_p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3280 270 0 1 {name=l306 sig_type=std_logic lab=plate_rest}
+C {lab_pin.sym} 3240 300 0 0 {name=l307 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 3280 330 0 1 {name=l308 sig_type=std_logic lab=VREST}
+C {lab_pin.sym} 3280 300 0 1 {name=l309 sig_type=std_logic lab=VDD}
+T {as the signal gate} 3200 345 0 0 0.2 0.2 {}
 T {output gate} 3620 -810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -700 0 0 {name=Mgate_p1
 l=1u
