@@ -13,6 +13,7 @@ On the extracted core the first switch's step (comparator_timing, referred to th
 | dummy's ends joined into one pin on the switch's side, short gate pads 0.45 um off their contacts | -115 uV | +44 uV | -266 uV |
 | output gate beside the third inverter, second and third switches swapped | -624 uV | -497 uV | -929 uV |
 | and the dummy's gate stub run 3 um on past its track, beside in1 | +50 uV | +166 uV | -96 uV |
+| C1 split, out1 on the bottom track, the first inverter's pmos past its starving device, fb23 first in its band (commit 1b65e18) | -18 uV | +42 uV | -183 uV |
 
 ## Cause
 
