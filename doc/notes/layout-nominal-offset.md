@@ -19,7 +19,7 @@ The offset bench was rerun on copies of the extracted netlist with groups of cou
 | Couplings removed | offset_mv |
 |---|---|
 | none | 0.711 mV |
-| in1 to fb1 and fb1_b (0.37 and 0.47 fF) | about 0.52 mV |
+| in1 to fb1 and fb1_b (0.37 and 0.47 fF) | 0.516 mV |
 | in2 to fb23 (0.23 fF) | 0.672 mV |
 | in2 to every net but out1, out2 and the supplies | 0.672 mV |
 | in3 to every net but out2, out3 and the supplies | 0.711 mV |
