@@ -20,7 +20,7 @@ rcoil coil emf 192
 vemf emf 0 dc 0 ac 0
 
 * detector as the load on va
-xdet vdd 0 idet vcm va vsig arbwake_detector
+xdet vdd 0 idet vcm va vsig vrest arbwake_detector
 xload_vsig vsig 0 cparasitic c=10f
 xwire_va va 0 cparasitic c=8f
 

@@ -20,7 +20,7 @@ cenvelope envelope 0 1n
 bva va_source 0 v = v(vcm) + v(step) + (v(vdd) - v(vcm))*v(envelope)
 rva va_source va 10k
 
-xdetector vdd 0 idet vcm va vsig arbwake_detector
+xdetector vdd 0 idet vcm va vsig vrest arbwake_detector
 vdd_avg vdd_avg 0 pwl(0 0 10u {vdd})
 xaverager vdd_avg 0 iavg vsig vthr arbwake_averager
 xwire_vsig vsig 0 cparasitic c=10f

@@ -4,8 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decode import DecodeError, crossings, gather, level_at, read_columns, report, run_folder  # noqa: E402
 
-COLUMNS = ("time", "v(vsig)", "v(vthr)", "v(vcm)", "v(vdd)", "v(envelope)")
-RUN_END_S = 4550e-6
+COLUMNS = ("time", "v(vsig)", "v(vthr)", "v(vcm)", "v(vdd)", "v(envelope)", "v(vrest)")
+RUN_END_S = 7650e-6
 
 REST_5MV = (1300e-6, 1400e-6)
 HIGH_5MV = (1700e-6, 1800e-6)
@@ -19,6 +19,12 @@ CHIPS_S = 2900e-6
 OFF_CHIPS = {1: (3025e-6, 3275e-6), 3: (3275e-6, 3525e-6), 5: (3525e-6, 3775e-6), 11: (4275e-6, 4525e-6)}
 PREAMBLE_ON_S = (2900e-6, 3150e-6, 3400e-6, 3650e-6)
 PREAMBLE_OFF_S = (3025e-6, 3275e-6, 3525e-6, 3775e-6)
+
+# the comparator decides against rest + k (vthr - rest); each single off chip is timed from the
+# carrier's stop until vsig first falls below that level, within the off chip and the carrier chip after it
+SINGLE_OFF_S = {"100mv": (3025e-6, 3275e-6, 3525e-6, 4275e-6), "30mv": (6125e-6, 6375e-6, 6625e-6, 7375e-6)}
+WEIGHTS = {"k40": 0.4, "k50": 0.5}
+FALL_WINDOW_S = 250e-6
 
 # fall rates are taken on the bench's own 0.25 us grid, over one carrier period
 GRID_S = 0.25e-6
@@ -72,6 +78,35 @@ def first_crossing(edges, start, direction):
             return when
     edge = "rises through" if direction > 0 else "falls through"
     raise DecodeError(f"vsig never {edge} vthr after {start * 1e6:.0f} us")
+
+
+def first_below(time, difference, start, end):
+    """The first time within [start, end] at which the difference falls below zero, or None."""
+    times, levels = window(time, difference, start, end)
+    if levels[0] < 0:
+        return start
+    for earlier, later, before, after in zip(times, times[1:], levels, levels[1:]):
+        if after < 0:
+            return earlier + before / (before - after) * (later - earlier)
+    return None
+
+
+def weighted_falls(columns):
+    time, vsig, vthr, vrest = columns["time"], columns["v(vsig)"], columns["v(vthr)"], columns["v(vrest)"]
+    figures = {}
+    for weight_name, weight in WEIGHTS.items():
+        difference = [signal - rest - weight * (threshold - rest) for signal, threshold, rest in zip(vsig, vthr, vrest)]
+        for amplitude, starts in SINGLE_OFF_S.items():
+            falls = []
+            for number, start in enumerate(starts, start=1):
+                when = first_below(time, difference, start, start + FALL_WINDOW_S)
+                if when is not None:
+                    falls.append((when - start) * 1e6)
+                    figures[f"fall_{amplitude}_{weight_name}_chip{number}_us"] = falls[-1]
+            figures[f"missed_{amplitude}_{weight_name}"] = len(starts) - len(falls)
+            if falls:
+                figures[f"fall_{amplitude}_{weight_name}_us"] = max(falls)
+    return figures
 
 
 def resample(time, values, grid):
@@ -147,6 +182,7 @@ GROUPS = {
     "time below vthr": strong_chips,
     "preamble crossings": preamble,
     "fall rates": fall_rates,
+    "falls below rest + k (vthr - rest)": weighted_falls,
 }
 
 
