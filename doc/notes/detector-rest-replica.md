@@ -42,6 +42,10 @@ The row rest_offset holds the result between -0.8 and 1.5 mV. At fast_hot the me
 
 A charge of 0.12 pC (0.3 pF carried 0.4 V) put into VREST at typical raised it by 16.2 mV. The step was 4.5 mV after 5 us and 0.67 mV after 10 us, and VREST then sat 0.18 mV low at 15 us, because the step couples into va_rest and VCM through the copy's gates and they recover more slowly (scratch run of the cell with the reference and amplifier, schematic, with the charge from a current pulse). That charge flows only when vthr sits far above vrest, on a strong carrier. At 5 mV the charge is about a hundred times smaller.
 
+## Amplifier load
+
+The pair's larger gates and the copy's low-pass load VA. amplifier_loop (signoff sim, schematic) then gave a closed-loop gain of 10.04, 9.68 and 10.03 at typical, slow_cold and fast_hot (9.95, 9.64 and 9.77 before) and a crossover of 374, 270 and 504 kHz. Its printed phase margin reads 434.9, 437.5 and 431.4 degrees, because the bench's continuous phase now starts one turn higher. A scratch copy of the bench that takes the phase with ph() in place of cph() gave 74.9, 77.5 and 71.4 degrees (80.4, 81.8 and 78.4 before). averager_step gave tau_us = 246.2 at typical (243 before).
+
 ## Failures
 
 The first copy's tails were single devices of 4 um by 128 um and 16 um by 128 um, at the diode finger's w/l but twice its length. Because the diode's fingers are 64 um long, the longer tail carried about 1.4 times the current that a finger carries, and the 5 mV ripple rose from 0.29 to 0.38 mV (detector_step at 1.8 ms, typical, schematic). The tails are now diode fingers, two over two in series, which keeps the finger's length and gives one finger's current at four times its area.
