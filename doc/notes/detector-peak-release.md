@@ -41,6 +41,6 @@ The 5 mV step lost 1.8% at typical, 2.1% at slow_cold and 1.9% at fast_hot, and 
 ## Open
 
 - At slow_cold the first preamble off chip crosses vthr 32.7 us later than the others (first_off_late_us, 9.9 us before). The chain has not been run with this cell, so the effect on errors_10mv and errors_100mv is not known.
-- The 5 mV step at slow_cold lost 2.1%, just over 2%.
+- The 5 mV step at slow_cold lost 2.1%, just over 2%. A lighter R2 gave back 0.2% but moved the rest offset at fast_hot out of its row (detector-rest-replica.md).
 - Mismatch of the release devices was not simulated. At rest hold is held by a factor of two in current, which covers a large spread.
 - A faster hold (0.25 pF) with twice the release current made the slow_cold falls worse (3 of 4 chips missed at 100 mV for k = 0.4, scratch run), because vthr then sits lower, and was not kept.

@@ -53,3 +53,5 @@ The first copy's tails were single devices of 4 um by 128 um and 16 um by 128 um
 When the VA-side fingers were 2 um wide and M4's 4 um wide, the VA side carried 25% less than M4 at rest (scratch run, typical), and the offset rose to 5.4 mV. Every finger of the pair and of the copy is now 2 um wide.
 
 The first release switch, 0.15 um by 16 um below the release tail, leaked 1.07 nA at fast_hot and put the offset at 1.89 mV mean (rest_offset, 30 samples, fast_hot), over the 1.5 mV upper limit at three sigma. Narrow devices have a low threshold in this kit. A switch of 0.5 um by 64 um above the tail brought the nominal die to 1.04 mV, and a deliberate 1% extra width of the copy (about 0.3 mV upward) was then removed.
+
+An R2 of 8 MOhm with 2.5 pF loads VA half as much and gave back 0.2% of the 5 mV step at slow_cold (11.521 against 11.495 mV, detector_step at 1.8 ms). It raised the fast_hot mean to 0.829 mV, and mean plus three sigma to 1.595 mV (rest_offset, 30 samples), because leakage into va_rest drops across R2 and moves VREST by half of it. R2 stays at 4 MOhm, where the same leakage still accounts for about 0.13 mV at fast_hot.
