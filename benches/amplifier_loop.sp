@@ -56,7 +56,14 @@ let loop_db = vdb(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_phase find loop_phase at=crossover_hz
+* the unwrapped phase may start a turn away, so the margin is brought into (-180, 180]
 let phase_margin_deg = 180+crossover_phase
+while phase_margin_deg > 180
+  let phase_margin_deg = phase_margin_deg-360
+end
+while phase_margin_deg <= -180
+  let phase_margin_deg = phase_margin_deg+360
+end
 let crossover_khz = crossover_hz/1000
 print phase_margin_deg
 print crossover_khz

@@ -36,7 +36,7 @@ vreset reset_source 0 pwl(0 0 20u 0 20.02u {vdd})
 rreset reset_source resetb 1k
 vtoff toff_source 0 0.1
 rtoff toff_source toff 10k
-xcomparator vdd 0 icmp clk resetb vsig vthr toff cmp arbwake_comparator
+xcomparator vdd 0 icmp clk resetb vsig vthr vrest toff cmp arbwake_comparator
 xwire_clk clk 0 cparasitic c=20f
 xwire_reset resetb 0 cparasitic c=5f
 xwire_cmp cmp 0 cparasitic c=5f

@@ -44,13 +44,13 @@ cdata data 0 100f
 
 .control
 set num_threads=1
-save v(en) v(clk) v(envelope) v(data) i(vsupply) xdut.va xdut.vsig xdut.vthr xdut.cmp xdut.bgood
+save v(en) v(clk) v(envelope) v(data) i(vsupply) xdut.va xdut.vsig xdut.vthr xdut.vrest xdut.cmp xdut.bgood
 run
 rusage time totiter accept rejected
 set wr_singlescale
 set wr_vecnames
 wrdata data.txt v(en) v(envelope) v(data) i(vsupply) v(clk)
-wrdata nodes.txt v(xdut.va) v(xdut.vsig) v(xdut.vthr) v(xdut.cmp) v(xdut.bgood)
+wrdata nodes.txt v(xdut.va) v(xdut.vsig) v(xdut.vthr) v(xdut.vrest) v(xdut.cmp) v(xdut.bgood)
 .endc
 
 .end

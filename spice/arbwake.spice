@@ -7,9 +7,9 @@ xreference VDD VSS EN iamp idet iavg icmp vcm bgood arbwake_reference
 
 * signal path
 xamplifier VDD VSS iamp vcm LFIN va arbwake_amplifier
-xdetector VDD VSS idet vcm va vsig arbwake_detector
+xdetector VDD VSS idet vcm va vsig vrest arbwake_detector
 xaverager VDD VSS iavg vsig vthr arbwake_averager
-xcomparator VDD VSS icmp CLK cmp_reset_n vsig vthr TOFF cmp arbwake_comparator
+xcomparator VDD VSS icmp CLK cmp_reset_n vsig vthr vrest TOFF cmp arbwake_comparator
 
 * blanking logic as xspice gates from its synthesised netlist
 * At transistor level the kit flip-flops stop ngspice with a timestep too small
@@ -31,6 +31,7 @@ xreset_driver cmp_reset_n reset_logic VDD VSS sg13g2_buf_1
 xwire_va va VSS cparasitic c=8f
 xwire_vsig vsig VSS cparasitic c=10f
 xwire_vthr vthr VSS cparasitic c=8f
+xwire_vrest vrest VSS cparasitic c=8f
 xwire_cmp cmp VSS cparasitic c=5f
 xwire_bgood bgood VSS cparasitic c=5f
 xwire_reset cmp_reset_n VSS cparasitic c=5f

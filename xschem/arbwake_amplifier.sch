@@ -179,14 +179,14 @@ C {lab_pin.sym} 0 30 0 1 {name=l48 sig_type=std_logic lab=LFIN}
 T {cin, ten units, top plate on sum} -20 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C3
 model=cap_cmim
-w=11.5u
-l=11.5u
+w=11.8u
+l=11.8u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 320 -30 0 1 {name=l49 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 320 30 0 1 {name=l50 sig_type=std_logic lab=VA}
-T {cf, one unit of 0.2 pf} 300 45 0 0 0.2 0.2 {}
+T {cf, 5% over one unit: the detector's pair adds gain on va} 300 45 0 0 0.2 0.2 {}
 T {vcm copy for the sum-side replica} 580 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M12
 l=4u

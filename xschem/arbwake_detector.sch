@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {250 nA diode, twelve fingers of 2 um by 64 um, long so that the tails sit in strong inversion} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 l=64u
-w=4u
-ng=2
+w=20u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -37,7 +37,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {tail 21 nA: two diode fingers over two, one finger's current at four times its area} 240 45 0 0 0.2 0.2 {}
+T {tail 105 nA: ten diode fingers over ten, fast enough to follow the chips' fall at 10 mV} 240 45 0 0 0.2 0.2 {}
 T {square-law pair} 580 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3
 l=8u
@@ -246,8 +246,8 @@ C {lab_pin.sym} 2500 370 0 1 {name=l89 sig_type=std_logic lab=release}
 C {lab_pin.sym} 2500 430 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=M2B
 l=64u
-w=4u
-ng=2
+w=20u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -312,8 +312,8 @@ C {lab_pin.sym} 920 800 0 1 {name=l68 sig_type=std_logic lab=VREST}
 T {four m4} 840 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M12
 l=64u
-w=16u
-ng=8
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -324,8 +324,8 @@ C {lab_pin.sym} 1220 830 0 1 {name=l71 sig_type=std_logic lab=rest_tail}
 C {lab_pin.sym} 1220 800 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 950 0 0 {name=M12B
 l=64u
-w=16u
-ng=8
+w=80u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -334,7 +334,7 @@ C {lab_pin.sym} 1220 920 0 1 {name=l95 sig_type=std_logic lab=rest_tail}
 C {lab_pin.sym} 1180 950 0 0 {name=l96 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1220 980 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 950 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {with m12b four tails at equal density, 84 nA against the kick from c1} 1140 845 0 0 0.2 0.2 {}
+T {with m12b four tails at equal density, 420 nA against the kick from c1} 1140 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1500 800 0 0 {name=D3
 model=isolbox
 l=56u
