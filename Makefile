@@ -51,15 +51,15 @@ CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,sf,fs,slow_cold_low_passives,
 
 phases: netlists layout
 	@mkdir -p $(RECORDS)
-	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_delay=$(CLK_DELAYS) \
+	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5,10 --at clk_delay=$(CLK_DELAYS) \
 		--out build/phases | tee build/phases.log
-	{ echo "# written by make phases: chain at 5 mV, typical, 16 CLK phases (schematic)"; grep '^chain ' build/phases.log; } > $(RECORDS)/phases_5mv.txt
+	{ echo "# written by make phases: chain at 5 and 10 mV, typical, 16 CLK phases (extracted comparator)"; grep '^chain ' build/phases.log; } > $(RECORDS)/phases.txt
 
 strong: netlists layout
 	@mkdir -p $(RECORDS)
-	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner slow_cold,fast_hot --at amplitude_mv=100 \
+	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner slow_cold,fast_hot --at amplitude_mv=20,30,50,100 \
 		--at clk_delay=0,7.6294e-06,1.5259e-05,2.2888e-05 --out build/strong | tee build/strong.log
-	{ echo "# written by make strong: chain at 100 mV, slow_cold and fast_hot, 4 CLK phases (schematic)"; grep '^chain ' build/strong.log; } > $(RECORDS)/strong_100mv.txt
+	{ echo "# written by make strong: chain at 20, 30, 50 and 100 mV, slow_cold and fast_hot, 4 CLK phases (extracted comparator)"; grep '^chain ' build/strong.log; } > $(RECORDS)/strong.txt
 
 stimuli: netlists layout
 	@mkdir -p $(RECORDS)
@@ -67,7 +67,7 @@ stimuli: netlists layout
 		--out build/stimuli/toff | tee build/stimuli.log
 	signoff sim -j $(JOBS) signoff/arbwake.toml chain --corner typical --at amplitude_mv=5 --at clk_hz=31785,33751 --at start=1.8e-3 \
 		--out build/stimuli/clock | tee -a build/stimuli.log
-	{ echo "# written by make stimuli: chain at 5 mV, typical, TOFF 0 to 0.6 V and CLK within 3% (schematic)"; \
+	{ echo "# written by make stimuli: chain at 5 mV, typical, TOFF 0 to 0.6 V and CLK within 3% (extracted comparator)"; \
 		grep '^chain ' build/stimuli.log; } > $(RECORDS)/stimuli_5mv.txt
 
 crossings: netlists layout
@@ -76,7 +76,7 @@ crossings: netlists layout
 		--corner $(CROSSINGS) --out build/crossings/blocks | tee build/crossings.log
 	signoff sim -j $(JOBS) benches/crossings_comparator.toml comparator_offset comparator_timing --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings/comparator | tee -a build/crossings.log
-	{ echo "# written by make crossings: each block's shortest bench at the corner crossings (schematic)"; \
+	{ echo "# written by make crossings: each block's shortest bench at the corner crossings (extracted comparator)"; \
 		grep -E '^(reference_startup|amplifier_loop|detector_step|averager_step|comparator_offset|comparator_timing) |^row |error|void' build/crossings.log; } > $(RECORDS)/crossings.txt
 
 test:

@@ -7,7 +7,6 @@ ren en_source en 1k
 xreference vdd 0 en iamp idet iavg icmp vcm bgood arbwake_reference
 xload_amp iamp iamp 0 0 sg13_lv_nmos w=6u l=8u ng=12
 xload_avg iavg iavg 0 0 sg13_lv_nmos w=6u l=8u ng=12
-xload_cmp icmp icmp 0 0 sg13_lv_nmos w=6u l=8u ng=12
 
 * chips at 100 mV from 2.9 ms: preamble 1111, a 0 and a 1, closed by one carrier chip
 vkey key 0 pwl(0 0 2900u 0 2901u 1 3025u 1 3026u 0 3150u 0 3151u 1 3275u 1 3276u 0 3400u 0 3401u 1
@@ -33,10 +32,23 @@ xdetector vdd 0 idet vcm va vsig vrest arbwake_detector
 xaverager vdd 0 iavg vsig vthr arbwake_averager
 xwire_vsig vsig 0 cparasitic c=10f
 
-* comparator input: c1 in series with the first inverter, about 0.8 GOhm at 32.768 kHz
-rcomparator vthr vsig 800meg
 xwire_vthr vthr 0 cparasitic c=8f
-xwire_vrest vrest 0 cparasitic c=10f
+xwire_vrest vrest 0 cparasitic c=8f
+
+* the drawn comparator as the load of vsig, vthr and vrest, clocked as in the chain
+vclk clk_source 0 pulse(0 {vdd} 20u 20n 20n {0.5/32768-20n} {1/32768})
+rclk clk_source clk 1k
+vreset reset_source 0 pwl(0 0 20u 0 20.02u {vdd})
+rreset reset_source resetb 1k
+vtoff toff_source 0 0.1
+rtoff toff_source toff 10k
+xcomparator vdd 0 icmp clk resetb vsig vthr vrest toff cmp arbwake_comparator
+xwire_clk clk 0 cparasitic c=20f
+xwire_reset resetb 0 cparasitic c=5f
+xwire_cmp cmp 0 cparasitic c=5f
+
+* as in the chain, for the isolbox diodes' inner nodes
+.option rshunt=1e12 abstol=1e-13
 
 .control
 set num_threads=1
