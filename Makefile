@@ -1,5 +1,6 @@
 CELLS := arbwake_reference arbwake_amplifier arbwake_detector arbwake_averager arbwake_comparator
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/arbwake_blanking.v build/netlist/arbwake_blanking.xspice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/arbwake_blanking.v build/netlist/arbwake_blanking.xspice \
+	build/netlist/arbwake_reference_live.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 PYTHON ?= python3
@@ -15,6 +16,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# the comparator benches include the reference as a plain subcircuit, since the
+# comparator's configuration lists the drawn core alone and xschem comments out
+# a top cell's .subckt and .ends
+build/netlist/arbwake_reference_live.spice: build/netlist/arbwake_reference.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt arbwake_reference ' $@ && grep -q '^\.ends$$' $@ || { echo "no live subcircuit in $@"; rm -f $@; exit 1; }
 
 build/netlist/arbwake_blanking.v build/netlist/arbwake_blanking.json &: rtl/arbwake_blanking.sv scripts/synth_blanking.tcl
 	@mkdir -p build/netlist

@@ -1,5 +1,7 @@
 * arbwake_comparator residual offset after auto-zero, by bisection
 
+.include ../build/netlist/arbwake_reference_live.spice
+
 .param period=30.5176u threshold=0.4 overdrive=30m
 
 * some mismatch draws leave the operating point to source stepping, which
@@ -63,35 +65,38 @@ save v(cmp) v(vdd)
 
 * one transient, one decision a clock. The transient pauses 2 us into each
 * phase 1, reads the decision that just ended and sets vsig for the next one.
-* A test decision of pos follows a +30 mV decision, one of neg a -30 mV one.
-* One of after_high or after_low follows a decision near the threshold that
-* went high or low: another test, or else the end of the pos bracket on
-* that side, moved out a bracket further each time it went the other way.
-* The first decision, from the operating point, is +30 mV.
+* Four searches share it: pos tests follow a +30 mV decision, neg tests a
+* -30 mV one, after_high and after_low tests a decision near the threshold
+* that went high or low. Each search keeps the highest input that went low
+* and the lowest that went high, both tested, and ends when they lie within
+* the resolution.
 let period = 30.5176e-6
 let threshold = 0.4
+let resolution = 20e-6
 let span = 4.5e-3
 let low = 0*vector(4)
 let high = 0*vector(4)
-let first_low = 0*vector(4)
-let first_high = 0*vector(4)
-let steps = 0*vector(4)
-let widened = 0*vector(4)
+let has_low = 0*vector(4)
+let has_high = 0*vector(4)
+let guess = 0*vector(4)
+let stride = 0*vector(4)
+let tests = 0*vector(4)
+let finished = 0*vector(4)
 let result = 0*vector(4)
-let tries = 0*vector(4)
-let probe = 0*vector(4)
 
-* pos starts on -0.5 to 2 mV, where every corner's nominal offset lies
-let low[0] = -0.5e-3
-let high[0] = 2e-3
-let first_low[0] = low[0]
-let first_high[0] = high[0]
-let steps[0] = 4
+* pos starts near every corner's nominal offset, and the others start at
+* the result before them, one resolution step wide
+let guess[0] = 1e-3
+let stride[0] = 80e-6
 let search = 0
 let owner = -1
 let test = 0
+let hit = 0
+let near = 0
+let wrong = 0
 let done = 0
 let failed = 0
+let lost = 0
 let clock = 1
 let next = period + 2e-6
 
@@ -103,6 +108,10 @@ stop when time > $&next
 tran 1u 2m 0 0.2u
 while done = 0
   let level = v(cmp)[length(v(cmp))-1]/v(vdd)[length(v(vdd))-1]
+  let hit = 0
+  if level > 0.5
+    let hit = 1
+  end
 
   * a transient that stopped short ends the searches
   if time[length(time)-1] < next
@@ -112,89 +121,58 @@ while done = 0
 
   * score the test decision that just ended
   if owner >= 0
-    let hit = 0
-    if level > 0.5
-      let hit = 1
+    let tests[owner] = tests[owner] + 1
+    if hit = 1
+      let high[owner] = test
+      let has_high[owner] = 1
+    else
+      let low[owner] = test
+      let has_low[owner] = 1
     end
-    if probe[owner] = 0
-      if hit = 1
-        let high[owner] = test
-      else
-        let low[owner] = test
-      end
-      let steps[owner] = steps[owner] - 1
-
-      * if every test went the same way, the untested end of the first
-      * bracket is tried once; where it goes the same way too, the search
-      * goes on beyond it, out to the span
-      if steps[owner] = 0
-        if widened[owner] = 0
-          if low[owner] = first_low[owner]
-            let probe[owner] = -1
-            let steps[owner] = 1
-          end
-          if high[owner] = first_high[owner]
-            let probe[owner] = 1
-            let steps[owner] = 1
-          end
-          let widened[owner] = 1
-        end
+    if has_low[owner] + has_high[owner] < 2
+      if tests[owner] > 1
+        let stride[owner] = 2*stride[owner]
       end
     else
-      let steps[owner] = 0
-      if probe[owner] = 1
-        if hit = 0
-          let low[owner] = first_high[owner]
-          let high[owner] = span
-          let steps[owner] = 6
-        end
-      else
-        if hit = 1
-          let high[owner] = first_low[owner]
-          let low[owner] = -span
-          let steps[owner] = 6
-        end
+      if high[owner] - low[owner] < 1.001*resolution
+        let finished[owner] = 1
+        let result[owner] = (low[owner] + high[owner])/2
       end
-      let probe[owner] = 0
     end
-    if steps[owner] = 0
-      let result[owner] = (low[owner] + high[owner])/2
+
+    * a search that leaves the span has no threshold
+    if abs(test) > span
+      let lost = 1
+      let done = 1
     end
   end
 
-  * the others start two steps of pos wide around its result
+  * the next search starts where the last one ended
   if search < 2
-    if steps[search] = 0
+    if finished[search] = 1
       let search = search + 1
-      let width = high[0] - low[0]
       let first = search
       let last = search
       if search = 2
         let last = 3
       end
       while first <= last
-        let low[first] = result[0] - width
-        let high[first] = result[0] + width
-        let first_low[first] = low[first]
-        let first_high[first] = high[first]
-        let steps[first] = 2
+        let guess[first] = result[search - 1]
+        if search = 2
+          let guess[first] = (result[0] + result[1])/2
+        end
+        let stride[first] = resolution
         let first = first + 1
       end
     end
   end
 
-  * next decision
+  * pos and neg alternate a conditioning decision and a test; after_high and
+  * after_low take the decision near the threshold just made as theirs
+  let value = 0
   if search < 2
     if owner < 0
       let owner = search
-      let test = (low[search] + high[search])/2
-      if probe[search] = 1
-        let test = first_high[search]
-      end
-      if probe[search] = -1
-        let test = first_low[search]
-      end
-      let value = test
     else
       let owner = -1
       let value = 0.03
@@ -204,32 +182,39 @@ while done = 0
     end
   else
     let side = 3
-    if level > 0.5
+    if hit = 1
       let side = 2
     end
-    if steps[side] > 0
+    if finished[side] = 0
       let owner = side
-      let test = (low[side] + high[side])/2
-      if probe[side] = 1
-        let test = first_high[side]
-      end
-      if probe[side] = -1
-        let test = first_low[side]
-      end
-      let value = test
     else
+      * the side just decided is done, so a decision near the threshold is
+      * wanted on the other side; it is moved out until it goes that way
       let owner = -1
-      let side = 5 - side
-      let width = high[0] - low[0]
-      let value = low[0] - tries[side]*width
-      if side = 2
-        let value = high[0] + tries[side]*width
+      let other = 5 - side
+      let wrong = wrong + 1
+      let value = result[side] - wrong*resolution
+      if other = 2
+        let value = result[side] + wrong*resolution
       end
-      let tries[side] = tries[side] + 1
-      if steps[side] = 0
+      if finished[other] = 1
         let done = 1
       end
     end
+  end
+  if owner >= 0
+    if has_low[owner] + has_high[owner] = 0
+      let test = guess[owner]
+    else
+      let test = (low[owner] + high[owner])/2
+      if has_high[owner] = 0
+        let test = low[owner] + stride[owner]
+      end
+      if has_low[owner] = 0
+        let test = high[owner] - stride[owner]
+      end
+    end
+    let value = test
   end
 
   if done = 0
@@ -247,11 +232,21 @@ rusage time totiter accept rejected
 if failed > 0
   echo "error: a transient stopped before the decision"
 else
-  let offset_pos_mv = 1000*result[0]
-  let offset_neg_mv = 1000*result[1]
-  let offset_after_high_mv = 1000*result[2]
-  let offset_after_low_mv = 1000*result[3]
-  print offset_pos_mv offset_neg_mv offset_after_high_mv offset_after_low_mv
+  if lost > 0
+    echo "error: a search left the span of 4.5 mV without a threshold"
+  else
+    let offset_pos_mv = 1000*result[0]
+    let offset_neg_mv = 1000*result[1]
+    let offset_after_high_mv = 1000*result[2]
+    let offset_after_low_mv = 1000*result[3]
+    let bracket_pos_uv = 1e6*(high[0] - low[0])
+    let bracket_neg_uv = 1e6*(high[1] - low[1])
+    let bracket_after_high_uv = 1e6*(high[2] - low[2])
+    let bracket_after_low_uv = 1e6*(high[3] - low[3])
+    let decisions = clock
+    print offset_pos_mv offset_neg_mv offset_after_high_mv offset_after_low_mv
+    print bracket_pos_uv bracket_neg_uv bracket_after_high_uv bracket_after_low_uv decisions
+  end
 end
 .endc
 

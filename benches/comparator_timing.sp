@@ -1,5 +1,7 @@
 * arbwake_comparator phase timing, auto-zero, charge injection, droop and hold
 
+.include ../build/netlist/arbwake_reference_live.spice
+
 .param period=30.5176u threshold=0.4 near=0.6m
 
 .option noopiter
