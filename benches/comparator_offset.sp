@@ -92,7 +92,6 @@ let search = 0
 let owner = -1
 let test = 0
 let hit = 0
-let near = 0
 let wrong = 0
 let done = 0
 let failed = 0
@@ -100,10 +99,9 @@ let lost = 0
 let clock = 1
 let next = period + 2e-6
 
-* the step is held to 0.2 us: with 1 us steps through a quiet phase 1, some runs
-* stopped on the next CLK edge with a timestep too small, and on the extracted core
-* 0.5 us steps over a marginal decision's slow phase 2 stopped more of them while the
-* output gate regenerated (doc/notes/comparator-offset-extracted-timestep.md)
+* the step is held to 0.2 us: 1 us steps through a quiet phase 1 stopped some runs
+* on the next CLK edge, and on the extracted core 0.5 us steps stopped more runs in
+* phase 2 of marginal decisions (doc/notes/comparator-offset-reference-nodes.md)
 stop when time > $&next
 tran 1u 2m 0 0.2u
 while done = 0
