@@ -97,7 +97,11 @@ let done = 0
 let failed = 0
 let lost = 0
 let clock = 1
-let next = period + 2e-6
+
+* the stop condition reads next with six digits, so next is kept on a 10 ns grid;
+* otherwise a time point between the printed and the exact value ends the pause
+* early and reads as a transient that stopped short
+let next = floor((period + 2e-6)/10e-9)*10e-9
 
 * the step is held to 0.2 us: 1 us steps through a quiet phase 1 stopped some runs
 * on the next CLK edge, and on the extracted core 0.5 us steps stopped more runs in
@@ -219,7 +223,7 @@ while done = 0
     let source = threshold + value
     alter vsig dc = $&source
     let clock = clock + 1
-    let next = clock*period + 2e-6
+    let next = floor((clock*period + 2e-6)/10e-9)*10e-9
     delete all
     stop when time > $&next
     resume
