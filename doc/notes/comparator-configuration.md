@@ -10,13 +10,13 @@ benches/comparator_offset.sp and benches/comparator_timing.sp include it with th
 
 ## What is judged
 
-With the core listed alone, `signoff sim signoff/arbwake_comparator.toml comparator_timing --corner typical` reports "Extracted netlists" and judges the four timing rows on the extraction. The figures of that run (extracted core, schematic reference) are:
+With the core listed alone, signoff reports "Extracted netlists" and judges the comparator's rows on Magic's extraction. The `signoff run` of commit fba3518 (extracted core, schematic reference) met the four timing rows at every corner:
 
-| Row | typical | Limit |
-|---|---|---|
-| phase_gap | 8.53 ns | at least 2 ns |
-| auto_zero_time_constant | 0.140 us | at most 2.5 us |
-| switch_injection | +49.5 uV | within 300 uV |
-| phase2_droop | +6.0 uV | within 100 uV |
+| Row | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| phase_gap | 8.53 ns | 11.61 ns | 6.87 ns | at least 2 ns |
+| auto_zero_time_constant | 0.140 us | 0.206 us | 0.109 us | at most 2.5 us |
+| switch_injection | +49.5 uV | +166.3 uV | -95.7 uV | within 300 uV |
+| phase2_droop | +6.0 uV | +0.9 uV | +49.0 uV | within 100 uV |
 
-comparator_offset is judged the same way. The figures of the whole configuration come from its `signoff run` and are kept in signoff/pending while any row is open.
+drc, lvs, pex and the layout fault passed in the same run. comparator_offset is judged there too. Its runs that stop void the row (comparator-offset-reference-nodes.md, signoff/pending).
