@@ -24,7 +24,7 @@ Of the 18 stops in the runs below, 17 came in phase 2 of a decision near the thr
 
 None of these changes ended the stops, and none of the bench's nets or the reference's nodes takes part in them. The stops come while the extracted core's output gate and flip-flop resolve a decision near the threshold, and the schematic core ran all 90 runs of the earlier deck (comparator-offset-extracted-timestep.md), so the fault is sought in the drawn core. It stays open (signoff/pending). Steps of 0.5 us took about 20% fewer time points (6,300 to 9,200 a typical run against 7,700 to 12,600) but stopped more runs, so the deck keeps 0.2 us.
 
-Sample 25 at fast_hot of that run ended without a message from ngspice. The deck's pause condition reads the pause time with six digits (276.658 us for 276.6584 us), a time point fell between the two, and the deck took the pause for a transient that stopped short. The deck now keeps its pause times on a 10 ns grid, which six digits hold exactly up to 10 ms. That change came after the run, and the nominal typical run gave the same four offsets with it.
+Sample 25 at fast_hot of that run ended without a message from ngspice. The deck's pause condition reads the pause time with six digits (276.658 us for 276.6584 us), a time point fell between the two, and the deck took the pause for a transient that stopped short. The deck now keeps its pause times on a 10 ns grid, which six digits hold exactly up to 10 ms. That change came after the run. With it the nominal typical run gave the same four offsets, and samples 1 to 25 at fast_hot (signoff sim, commit 2491f29) all reached a decision except 8, 14 and 17: sample 25 ran, and the pause times, moved by less than 10 ns, changed which draws stop.
 
 ## The node shunts
 
