@@ -52,10 +52,10 @@ rtoff toff_source toff 10k
 vthr thr_source 0 {threshold}
 rthr thr_source vthr 100k
 cthr vthr 0 10p
-* vrest stands for the detector's replica pole
+* vrest stands for the detector's replica output, about 85 kOhm and 5 pF
 vrest rest_source 0 {threshold}
 rrest rest_source vrest 100k
-crest vrest 0 6.6p
+crest vrest 0 5p
 vsig sig_source 0 {threshold+overdrive}
 rsig sig_source vsig 100k
 csig vsig 0 10p

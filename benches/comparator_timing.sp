@@ -41,10 +41,10 @@ rtoff toff_source toff 10k
 vthr thr_source 0 {threshold}
 rthr thr_source vthr 100k
 cthr vthr 0 10p
-* vrest stands for the detector's replica pole
+* vrest stands for the detector's replica output, about 85 kOhm and 5 pF
 vrest rest_source 0 {threshold}
 rrest rest_source vrest 100k
-crest vrest 0 6.6p
+crest vrest 0 5p
 vsig sig_source 0 pwl(0 {threshold+30m} {period+2u} {threshold+30m} {period+2.1u} {threshold-30m}
 + {2*period+2u} {threshold-30m} {2*period+2.1u} {threshold+near}
 + {4*period+2u} {threshold+near} {4*period+2.1u} {threshold+near+5m})
