@@ -39,12 +39,12 @@ the work that will.
      - comparator_offset prints the offset of every sample. The threshold against TOFF sweep is not
        run yet.
    * - R4
-     - In phase 2 the far plate of C1 floats, so the averager sees about 0.8 GOhm, not 61 MOhm, and a
-       triode sized for the phantom load gives 0.40 to 0.48 ms.
+     - In phase 2 the far plate of C1 floats, so the averager does not see 61 MOhm, and a triode
+       sized for that phantom load gives 0.40 to 0.48 ms. The drawn core draws 3.3 to 4.6 fC a
+       period from VTHR, about 0.2 to 0.28 GOhm at 32.768 kHz (E6), not the 0.8 GOhm first estimated.
      - degrades margin
      - The triode is sized at 25 MOhm alone.
-     - The averager's time constant with the comparator attached, to be printed by the model bench
-       (not built yet).
+     - averager_step, loaded by the extracted comparator with its CLK (averager_time_constant).
    * - R5
      - The third inverter rests at its trip point through phase 1 and drives the flip-flop's static
        input, drawing 1 to 3 uA and risking metastability.
@@ -229,11 +229,10 @@ Found while closing the first circuit
        alone falls outside one CLK period at 16 of 16 phases at 10 mV typical and slow_cold and at
        12 to 15 of 16 at 3, 5 and 100 mV.
      - errors_10mv and errors_100mv out of reach with the planned threshold
-     - None in this circuit. No time constant of a first-order average passes (150 to 400 us). A
-       threshold at 0.45 of a 150 us average above a rest level passes every phase from 3 to 10 mV
-       but fails at 100 mV, and it needs a rest reference matched to the detector's idle output.
-     - model/threshold_replay.py on the chain runs (doc/notes/chain-edge-spread.md); both rows
-       stand in signoff/pending.
+     - At first none; no time constant of a first-order average passes (150 to 400 us). E1 found
+       the "out of reach" unshown, and the weighted threshold of E1 was built.
+     - errors_5mv and errors_10mv on the extracted core (E1); errors_100mv stands in
+       signoff/pending.
 
 Found while drawing the comparator core
 ---------------------------------------
@@ -282,24 +281,24 @@ otherwise).
    * - L4
      - The schematic's estimated wire loads (1 to 5 fF) were a tenth of the drawn ones: 19 to 39 fF on
        the clock and phase nets, 50 fF on the plate, 0.61 fF from in1 to the TOFF plate. Extracted,
-       the shortest phase gap grows from 2.3 to 4.0 ns (with the estimates) to 6.7 to 11.3 ns,
+       the shortest phase gap grows from 2.3 to 4.0 ns (with the estimates) to 6.87 to 11.61 ns,
        TOFF's share of the offset at typical from 0.52 to 0.67 mV, and the mean offset over mismatch
        at typical from 0.57 to 0.95 mV. The chain at 5 mV typical then gave 4 errors at the bench's
        CLK phase, where the schematic gave none.
      - errors_5mv missed at the bench's phase
-     - None in the circuit. Every comparator row is now judged on the extracted core, and the
-       datasheet gives both sets of figures. The 5 mV errors are two edges of the data section just
-       outside one CLK period, the spread of D12.
-     - comparator_offset, comparator_timing and chain on the extracted core; errors_5mv stands in
-       signoff/pending with D12.
+     - At first none in the circuit, which E2 found wrong: the couplings into in1 and between the
+       bias lines were then cut, and the threshold of E1 removed the 5 mV errors.
+     - comparator_timing (toff_uv) and errors_5mv on the extracted core (E1, E2).
    * - L5
      - On the extracted core comparator_offset stops with a timestep too small in a few of its 90
        runs (1 to 9 in each drawing and solver setting tried), in phase 2 of a marginal decision
        while the output gate regenerates. The schematic ran all 90.
      - voids comparator_offset runs
      - Not found. Steps of at most 0.2 us gave the fewest stops; abstol, gmin, KLU, itl4 and trap
-       integration moved which runs stop (doc/notes/comparator-offset-extracted-timestep.md).
-     - comparator_offset/schematic, with the stopped runs in signoff/pending.
+       integration moved which runs stop (doc/notes/comparator-offset-extracted-timestep.md). The
+       nodes that ngspice names are the reference's, as the deck's first unknowns; the reference
+       does not move, and the stops come while the output gate and flip-flop resolve (E4).
+     - comparator_offset on the extracted core, with the stopped runs in signoff/pending.
    * - L6
      - The output gate sat in the logic rows, so out3 ran on the spine beside ph2 (11.7 fF), and the
        third switch's out3 pin stood beside the second switch's in2 pin (0.8 fF from out3 back into
@@ -308,3 +307,98 @@ otherwise).
      - The output gate sits beside the third inverter, and the second switch comes before the third:
        0.13 fF from ph2 and 0.06 fF into in2 remain.
      - comparator_timing and comparator_offset on the extracted core.
+
+Review of the clean-edges work and the drawn comparator core
+------------------------------------------------------------
+
+The landed chain, comparator, layout, benches, notes and pending list were reviewed after the
+clean-edges work, with the whole CI run once on a clean clone, every chain run judged again edge by
+edge and by an interval decoder, and the threshold replay run on the extracted-core runs. Each fault
+came with a failing case. The runs named in the last column are those of this work; figures are
+from the extracted comparator with every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The averaged threshold rests at idle over a packet's first chip and follows the pattern's run
+       lengths: 4 errors at 5 mV typical and 2, 4 and 0 at 10 mV on the extracted core, and the
+       replay's own threshold rest + 0.45 (average - rest) passed where the "out of reach" of D12
+       stood without a circuit tried.
+     - both binding errors rows missed
+     - The comparator decides against rest + 0.6 (VTHR - rest): six of C1's ten units take VTHR in
+       phase 2 and four take VREST, a replica of the detector's idle output at equal current
+       density with its own low-pass of va (4 MOhm, 5 pF). The detector's tail went from 21 to
+       105 nA so that its fall keeps up at 10 mV, with a release keyed to the carrier peaks; the
+       averager's capacitor from 10 to 19 pF keeps its time constant near 200 us
+       (doc/notes/threshold-replay-grid.md, detector-rest-replica.md, detector-peak-release.md,
+       averager-corner-spread.md).
+     - errors_5mv, errors_10mv and the narrowest-pulse rows on the extracted core; rest_offset
+       (30 samples a corner); `make phases` (doc/records/phases.txt). errors_100mv at slow_cold
+       stands in signoff/pending.
+   * - E2
+     - Wiring into in1 (0.615 fF to the TOFF plate, 1.53 fF to out1) and 10.7 to 11.8 fF between
+       the bias lines raised TOFF's share from 516 to 666 uV and the nominal offset from 0.57 to
+       0.95 mV; errors_5mv, once met, had gone to pending.
+     - a met row turned into an open one
+     - in1 kept apart from the plate and from out1 (0.301 and 0.717 fF), the bias lines apart
+       (2.27 fF in all), C1 redrawn as a threshold and a rest group (layout-cofs-coupling.md,
+       layout-first-stage-miller.md, layout-bias-lines.md, layout-c1-split.md). TOFF's share is
+       521.5 uV at typical. The nominal offset reads 0.71 mV, still 0.1 mV above the plan's
+       +0.5 +/- 0.1 mV: the rest is the first switch's dummy wiring (layout-nominal-offset.md).
+     - comparator_timing (toff_uv) and errors_5mv; the nominal offset stands in signoff/pending
+       (comparator_nominal_offset).
+   * - E3
+     - The comparator configuration listed the reference, which has no layout, so signoff judged
+       the comparator's rows as schematic results, and five 'tool:' rows stood for them.
+     - comparator rows never judged on the extracted core
+     - The configuration lists the comparator alone; `make` writes the reference's netlist as a
+       live subcircuit (build/netlist/arbwake_reference_live.spice) that the decks include; the
+       five rows went (comparator-configuration.md).
+     - `signoff run` of signoff/arbwake_comparator.toml.
+   * - E4
+     - Runs of comparator_offset stop with a timestep too small, and ngspice names the reference's
+       nodes.
+     - the offset row has no statistic
+     - Traced, not fixed: the reference's nodes do not move (enb within 6.6 pV over a run); ngspice
+       names them as the deck's first unknowns; the stops come in phase 2 while the drawn core's
+       output gate and flip-flop resolve a decision near the threshold. Moving the reference, no
+       node shunts and 0.5 us steps did not end them (comparator-offset-reference-nodes.md).
+     - comparator_offset at every corner; the row stands in signoff/pending.
+   * - E5
+     - The offset search ended on a 0.156 mV bracket, so the sigma measured the search step.
+     - offset statistic meaningless
+     - Every search ends on a bracket of 20 uV or less, and the bench's post script fails a
+       wider one (comparator-offset-resolution.md).
+     - comparator_offset (bracket_uv); tests/cases/offset_brackets.log in the Python tests.
+   * - E6
+     - averager_step and detector_step loaded vthr with an ideal 800 MOhm resistor for the
+       comparator, which draws 3.3 to 4.6 fC a period (0.2 to 0.28 GOhm).
+     - an ideal stand-in for an IP block
+     - Both benches are loaded by the extracted comparator with its CLK, RESETB and TOFF.
+     - averager_time_constant at every corner.
+   * - E7
+     - At 5 mV typical a single 125 us chip reached DATA as a 30.5 us pulse, and an interval
+       decoder read 6 of 12 bits wrong where the edge-judging decoder read 0xB2.
+     - a user's decoder fails
+     - chain_post prints min_high_us and min_low_us after the release; project rows hold both at
+       62.5 us or more at 5 mV typical and at 10 mV at every corner; the datasheet gives the
+       delays and widths as the decoder's tolerance. The weighted threshold brought the two delays
+       together.
+     - narrowest_high_5mv, narrowest_low_5mv, narrowest_high_10mv and narrowest_low_10mv; the
+       decoder's tests.
+   * - E8
+     - The datasheet, pending and notes claimed more than the runs showed: a 0.039 mV search
+       resolution, about 5 mV per volt of TOFF, the first inverter past the clocked switches, zero
+       errors at every CLK phase as the specification's words, the cause of the voided samples,
+       R4's 0.8 GOhm, L4's 6.7 to 11.3 ns, and a replay note that left out its own rows.
+     - documents mislead
+     - Each corrected: the datasheet rewritten from this work's runs, R4, L4, L5 and D12 above,
+       chain-edge-spread.md and averager-step-from-detector.md amended, pending rewritten.
+     - reading.

@@ -1,6 +1,6 @@
 # Averager: time constant behind the detector
 
-averager_step drives vsig from the detector cell, with va fed from a source through 10 kOhm and vthr loaded by the comparator's equivalent input (C1 in series with the first inverter, about 0.8 GOhm at 32.768 kHz). The earlier bench drove vsig through a linear 1 MOhm stand-in, which left out the detector's output resistance and its slew-limited fall.
+averager_step drives vsig from the detector cell, with va fed from a source through 10 kOhm and vthr loaded by the comparator's equivalent input (C1 in series with the first inverter, then estimated at 0.8 GOhm at 32.768 kHz). The bench is now loaded by the extracted comparator with its CLK instead, which draws 3.3 to 4.6 fC a period from vthr, about 0.2 to 0.28 GOhm (design review E6). The earlier bench drove vsig through a linear 1 MOhm stand-in, which left out the detector's output resistance and its slew-limited fall.
 
 va moves in dc, not in carrier amplitude, so the run can take 5 us steps and stays within a few CPU-seconds. The detector follows a dc level of va as it follows the peaks of a clipped carrier, through the same pair, tail and release current. A 20 mV step of va gives a vsig step of about 11 mV for the time constant, and a burst to the upper rail, rung up and down with the coil's 51 us, stands for a 100 mV carrier.
 
