@@ -41,9 +41,9 @@ xwire_clk clk 0 cparasitic c=20f
 xwire_reset resetb 0 cparasitic c=5f
 xwire_cmp cmp 0 cparasitic c=5f
 
-* as in the chain: the isolbox diode of the detector hides a node without capacitance
-* behind 500 kOhm, which stopped the run on a clock edge at 3.42 ms with the default abstol
-.option rshunt=1e12 abstol=1e-13
+* the isolbox diode of the detector hides a node without capacitance behind 500 kOhm, and
+* runs stopped there at abstol 1e-13 while the drawn comparator resolved a marginal decision
+.option rshunt=1e12 abstol=1e-14
 
 .control
 set num_threads=1

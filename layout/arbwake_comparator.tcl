@@ -2,7 +2,7 @@
 cd $::env(LAYOUT_DIR)
 
 # C1's units on plate_thr, out of ten; the schematic's C1_thr has the same m
-set threshold_units 6
+set threshold_units 7
 
 # pitches and clearances
 set track_pitch 0.7
@@ -567,6 +567,7 @@ proc capacitor_array {x0 y0} {
         4 {{D F F Cofs F F D} {D R T R T R D} {D R T R T R D} {D D D D D D D}}
         5 {{D F F Cofs F F D} {D R T R T R D} {D R T T T R D} {D D D D D D D}}
         6 {{D F F Cofs F F D} {D T R T R T D} {D T R T R T D} {D D D D D D D}}
+        7 {{D F F Cofs F F D} {D R T R T R D} {D T T T T T D} {D D D D D D D}}
     }
     if {![dict exists $plans $threshold_units]} {
         error "no capacitor array for $threshold_units threshold units"

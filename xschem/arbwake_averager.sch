@@ -77,7 +77,7 @@ C {lab_pin.sym} 20 -560 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {long l, weak inversion} -60 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=M6
 l=18u
-w=1.75u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -87,7 +87,7 @@ C {lab_pin.sym} 220 -590 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -530 0 1 {name=l22 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 -560 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 220 -560 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {w flattens tau over corners} 140 -515 0 0 0.2 0.2 {}
+T {w sets equal tau at slow_cold and fast_hot} 140 -515 0 0 0.2 0.2 {}
 T {level buffer} 500 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -560 0 0 {name=M7
 l=10u

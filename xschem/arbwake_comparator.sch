@@ -354,7 +354,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 -700 0 0 {name=C1_thr
 model=cap_cmim
 w=5.72e-6
 l=5.72e-6
-m=6
+m=7
 spiceprefix=X}
 C {lab_pin.sym} 2000 -730 0 0 {name=l97 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 2000 -670 0 0 {name=l98 sig_type=std_logic lab=plate_thr}
@@ -393,7 +393,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=C1_rest
 model=cap_cmim
 w=5.72e-6
 l=5.72e-6
-m=4
+m=3
 spiceprefix=X}
 C {lab_pin.sym} 2000 70 0 0 {name=l292 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 2000 130 0 0 {name=l293 sig_type=std_logic lab=plate_rest}

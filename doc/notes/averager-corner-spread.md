@@ -34,3 +34,17 @@ averager_step, extracted comparator). The averager's own offset (vthr above vsig
 with the replica current, to 1.38 mV at fast_hot. It raises the weighted threshold by k times
 that, an upward error that costs sensitivity only. Twice the current was not kept because its
 offset reached 2.6 mV.
+
+## Behind the faster detector
+
+With the detector's tail at 105 nA (threshold-replay-grid.md), the same cell read 172, 135 and 174 us at typical, slow_cold and fast_hot (averager_step with the drawn comparator as its load, signoff sim of commit f934e1f), below the row at every corner. The 21 nA tail had slewed vsig's step slowly enough to add to the time that vthr took, most at slow_cold, so the earlier figures overstated the averager's own time constant. In moderate inversion the triode's conductance follows the mobility, which is highest at -40 C, so slow_cold had become the fastest corner.
+
+| M6 width, C1 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 1.75 um, 19 pF | 172 us | 135 us | 174 us |
+| 1.75 um, 23.4 pF (125 um) | 211 us | 164 us | 212 us |
+| 1.75 um, 26.1 pF (132 um) | 232 us | 180 us | 235 us |
+| 1.5 um, 19 pF | 240 us | 256 us | 212 us |
+| 1.6 um, 19 pF (kept) | 213 us | SLOW | 196 us |
+
+M6 at 1.6 um puts the replica between the two regimes, so slow_cold and fast_hot come out nearly equal and all three corners sit in the lower part of the row's band, which the weighted threshold needs at slow_cold. Runs with a larger C1 alone keep slow_cold the fastest corner and push typical and fast_hot up to where the replay fails (threshold-replay-grid.md). Two of these scratch runs stopped in ngspice (1.75 um and 26.1 pF at fast_hot, 1.5 um and 19 pF at slow_cold) and were run again with abstol at 1e-14 for the figure.
