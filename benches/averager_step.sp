@@ -42,7 +42,7 @@ xwire_reset resetb 0 cparasitic c=5f
 xwire_cmp cmp 0 cparasitic c=5f
 
 * the isolbox diode of the detector hides a node without capacitance behind 500 kOhm, and
-* runs stopped there at abstol 1e-13 while the drawn comparator resolved a marginal decision
+* runs stopped there with a timestep too small at abstol 1e-13
 .option rshunt=1e12 abstol=1e-14
 
 .control

@@ -23,7 +23,7 @@ PREAMBLE_OFF_S = (3025e-6, 3275e-6, 3525e-6, 3775e-6)
 # the comparator decides against rest + k (vthr - rest); each single off chip is timed from the
 # carrier's stop until vsig first falls below that level, within the off chip and the carrier chip after it
 SINGLE_OFF_S = {"100mv": (3025e-6, 3275e-6, 3525e-6, 4275e-6), "30mv": (6125e-6, 6375e-6, 6625e-6, 7375e-6)}
-WEIGHTS = {"k40": 0.4, "k50": 0.5}
+WEIGHTS = {"k40": 0.4, "k50": 0.5, "k70": 0.7}
 FALL_WINDOW_S = 250e-6
 
 # fall rates are taken on the bench's own 0.25 us grid, over one carrier period

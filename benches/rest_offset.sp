@@ -20,7 +20,7 @@ xaverager vdd 0 iavg vsig vthr arbwake_averager
 * The comparator is left out, because its clock would cost a thousand time points a period. With
 * no carrier it draws no dc from vsig, vthr or vrest, so only its input capacitance is kept.
 xcomparator_vsig vsig 0 cparasitic c=500f
-xcomparator_vrest vrest 0 cparasitic c=300f
+xcomparator_vrest vrest 0 cparasitic c=200f
 
 * wires
 xwire_va va 0 cparasitic c=8f

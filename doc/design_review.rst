@@ -332,11 +332,12 @@ from the extracted comparator with every other block from its schematic.
        replay's own threshold rest + 0.45 (average - rest) passed where the "out of reach" of D12
        stood without a circuit tried.
      - both binding errors rows missed
-     - The comparator decides against rest + 0.6 (VTHR - rest): six of C1's ten units take VTHR in
-       phase 2 and four take VREST, a replica of the detector's idle output at equal current
+     - The comparator decides against rest + 0.7 (VTHR - rest): seven of C1's ten units take VTHR
+       in phase 2 and three take VREST, a replica of the detector's idle output at equal current
        density with its own low-pass of va (4 MOhm, 5 pF). The detector's tail went from 21 to
        105 nA so that its fall keeps up at 10 mV, with a release keyed to the carrier peaks; the
-       averager's capacitor from 10 to 19 pF keeps its time constant near 200 us
+       averager's capacitor from 10 to 19 pF and its M6 at 1.6 um hold its time constant at 196 to
+       216 us over the corners
        (doc/notes/threshold-replay-grid.md, detector-rest-replica.md, detector-peak-release.md,
        averager-corner-spread.md).
      - errors_5mv, errors_10mv and the narrowest-pulse rows on the extracted core; rest_offset

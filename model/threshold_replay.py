@@ -22,8 +22,8 @@ PHASES = 16
 STEP_S = 0.25e-6
 OFFSET_V = 0.55e-3
 NODE_COLUMNS = ("time", "v(xdut.vsig)", "v(xdut.vthr)")
-SHARES = (0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
-AVERAGES_US = (150, 175, 200, 225, 250, 275, 300, 325)
+SHARES = (0.4, 0.5, 0.6, 0.7, 0.8)
+AVERAGES_US = (125, 150, 175, 200, 225, 250, 275, 300, 325)
 MIN_PULSE_S = 62.5e-6
 
 # the bench's own CLK starts at FIRST_CLK_S, which is phase 0 here
@@ -178,7 +178,7 @@ if __name__ == "__main__":
     if not arguments:
         sys.exit(__doc__)
     if arguments[0] == "--grid":
-        arguments, offset, rest_error = arguments[1:], 0.95e-3, 0.6e-3
+        arguments, offset, rest_error = arguments[1:], 0.71e-3, 0.75e-3
         while arguments and arguments[0] in ("--offset", "--rest-error"):
             value = float(arguments[1]) * 1e-3
             if arguments[0] == "--offset":

@@ -45,6 +45,6 @@ With the detector's tail at 105 nA (threshold-replay-grid.md), the same cell rea
 | 1.75 um, 23.4 pF (125 um) | 211 us | 164 us | 212 us |
 | 1.75 um, 26.1 pF (132 um) | 232 us | 180 us | 235 us |
 | 1.5 um, 19 pF | 240 us | 256 us | 212 us |
-| 1.6 um, 19 pF (kept) | 213 us | SLOW | 196 us |
+| 1.6 um, 19 pF (kept) | 213 us | 216 us | 196 us |
 
-M6 at 1.6 um puts the replica between the two regimes, so slow_cold and fast_hot come out nearly equal and all three corners sit in the lower part of the row's band, which the weighted threshold needs at slow_cold. Runs with a larger C1 alone keep slow_cold the fastest corner and push typical and fast_hot up to where the replay fails (threshold-replay-grid.md). Two of these scratch runs stopped in ngspice (1.75 um and 26.1 pF at fast_hot, 1.5 um and 19 pF at slow_cold) and were run again with abstol at 1e-14 for the figure.
+M6 at 1.6 um puts the replica between the two regimes, so slow_cold and fast_hot come out nearly equal and all three corners sit in the lower part of the row's band, which the weighted threshold needs at slow_cold. Runs with a larger C1 alone keep slow_cold the fastest corner and push typical and fast_hot up to where the replay fails (threshold-replay-grid.md). Three of these runs stopped in ngspice with a timestep too small on the detector's isolbox diode (1.75 um and 26.1 pF at fast_hot, 1.5 um and 19 pF at slow_cold, and the kept cell at slow_cold, at 3.24 ms, 0.9 us into phase 2, just after the 20 mV step) and were run again with abstol at 1e-14. The bench now runs at 1e-14, which gave the same time constants as 1e-13 to 0.03 us at typical and fast_hot.

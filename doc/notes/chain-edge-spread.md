@@ -40,6 +40,8 @@ Failing phases of 16 (replay of the runs above):
 
 The row that rests over the first chip is the decisive one. Any threshold made from the received signal rests at the first chip, and with a threshold that is ideal from the second chip on, the first rise alone still falls outside the window at 12 to 16 of the 16 phases. The median rising delay comes from rises that meet vthr halfway up the square-law ring-up, 55 to 65 us in, while the first rise meets it about 25 us in. A proportional threshold, which sits lower in the ring-up, brings the two together and passes every phase from 3 to 10 mV, but it needs a rest level that the signal does not move, and at 100 mV, where the ring-down of the coil leaves vsig far above rest through a single off chip, it fails every phase. A second, slow average as the rest level drifts up within the packet and fails as well.
 
+The script printed two more proportional rows on these runs, with 175 and 243 us, which the table above left out. The review of this work replayed them on the extracted-core runs (design review E1): with 175 us they fail 0, 1, 1 and 1 of 16 phases at 3, 5 and 10 mV typical and 10 mV slow_cold, and with 243 us 2, 2, 4 and 10.
+
 ## State
 
-Not fixed. errors_10mv and errors_100mv stand in signoff/pending with their attempts, and the threshold that the architecture specifies is recorded in doc/design_review.rst (D12) as a fault of the plan. A threshold that passes at every amplitude would need a rest reference that matches the detector's idle output to a fraction of the 0.5 mV offset at every corner and mismatch draw, together with a way back to the mean at strong carriers. No such circuit was designed here.
+The conclusion above, that the rows were out of reach, did not hold: no circuit had been tried on the cause. The comparator now decides against rest + 0.7 (vthr - rest), with the rest level from a replica of the detector's idle output, and errors_5mv and errors_10mv are met on the extracted core (threshold-replay-grid.md, design review E1). errors_100mv at slow_cold is still missed (signoff/pending).

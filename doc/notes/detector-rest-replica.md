@@ -30,7 +30,7 @@ The averager's gate leakage enters vsig and raises it by about 0.07 mV at fast_h
 
 ## Results
 
-rest_offset (signoff sim, schematic, 30 mismatch samples a corner) runs the reference, the amplifier with the coil at LFIN and no carrier, the detector and the averager for 2 ms, and prints vrest minus vsig averaged over the last 100 us. The comparator is represented by its input capacitance only (0.5 pF on vsig, 0.3 pF on vrest), because with no carrier it draws no dc current from either. A sample takes 4.8 to 6.1 CPU-seconds on average.
+rest_offset (signoff sim, schematic, 30 mismatch samples a corner) runs the reference, the amplifier with the coil at LFIN and no carrier, the detector and the averager for 2 ms, and prints vrest minus vsig averaged over the last 100 us. The comparator is represented by its input capacitance only (0.5 pF on vsig and, in the runs below, 0.3 pF on vrest for four rest units; 0.2 pF for the three of the present split), because with no carrier it draws no dc current from either. A sample takes 4.8 to 6.1 CPU-seconds on average.
 
 | Corner | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma | Samples |
 |---|---|---|---|---|---|
