@@ -93,3 +93,7 @@ The chain then gave no error at 5 mV typical and at 10 mV at every corner (signo
 ## Limits of the replay
 
 At 100 mV the replay fails every phase at every k up to 0.7, yet the chain itself gave no error at fast_hot and 2 at slow_cold. The averager's gate follows the larger of vsig and vthr, so it is not first order over a swing of several hundred millivolts, and only transistor runs judge strong carriers. At 3 mV every threshold fails, since the step is below the offset and the ripple together.
+
+## Cost of the faster detector
+
+The detector's tail went from 21 to 105 nA so that vsig falls with a chip's end at 10 mV. With five times the current on the same 10 pF, the carrier ripple at vsig at 5 mV typical grew from 0.29 to 1.08 mV and the step fell from 9.22 to 7.92 mV (detector_step, commit 8efc4bc against commit d62f58c, signoff sim). The ripple is in the vsig that the replay uses, so the counts above include it, and the chain at 5 mV typical still gave no error.
