@@ -51,10 +51,10 @@ set logic_nmos {
     {Mph2b_n 0.13 0.15 1 {ph2_b ph2 VSS}}
     {xflop.Mrn 0.13 0.15 1 {reset RESETB VSS}}
     {xflop.Mt1n 0.13 0.3 1 {data clk_b master}}
-    {xflop.Mt2n 0.13 0.3 1 {master_back clk_buf master}}
+    {xflop.Mk2n 0.13 0.3 1 {master clk_buf keeper_n}}
+    {xflop.Mk1n 0.13 0.15 1 {keeper_n master_out VSS}}
     {xflop.Mm1n 0.13 0.3 1 {master_out master master_mid}}
     {xflop.Mm2n 0.13 0.3 1 {master_mid RESETB VSS}}
-    {xflop.Mk1n 0.13 0.15 1 {master_back master_out VSS}}
     {xflop.Mt3n 0.13 0.15 1 {master_out clk_buf slave}}
     {xflop.Mq1n 0.13 0.3 1 {CMP slave VSS}}
     {xflop.Mq2n 0.13 0.3 1 {CMP reset VSS}}
@@ -75,10 +75,10 @@ set logic_pmos {
     {Mph2b_p 0.13 0.3 1 {ph2_b ph2 VDD}}
     {xflop.Mrp 0.13 0.3 1 {reset RESETB VDD}}
     {xflop.Mt1p 0.13 0.3 1 {master clk_buf data}}
-    {xflop.Mt2p 0.13 0.3 1 {master clk_b master_back}}
+    {xflop.Mk2p 0.13 0.3 1 {master clk_b keeper_p}}
+    {xflop.Mk1p 0.13 0.3 1 {keeper_p master_out VDD}}
     {xflop.Mm1p 0.13 0.5 1 {master_out master VDD}}
     {xflop.Mm2p 0.13 0.5 1 {master_out RESETB VDD}}
-    {xflop.Mk1p 0.13 0.3 1 {master_back master_out VDD}}
     {xflop.Mt3p 1 0.15 1 {slave clk_b master_out}}
     {xflop.Mreset_slave 1 0.15 1 {slave RESETB VDD}}
     {xflop.Mq1p 0.13 0.5 1 {q_mid reset VDD}}
@@ -97,15 +97,15 @@ set analog_nmos {
     {Mrest_n 0.13 0.3 1 {VREST ph2 plate_rest}}
     {Moffset_low 0.13 0.3 1 {VSS sample offset_plate}}
     {Moffset_n 0.13 0.3 1 {TOFF ph2 offset_plate}}
-    {Mstarve3n 4 0.5 4 {bottom3 nbias VSS}}
-    {Minv3n 2 2 1 {out3 in3 bottom3}}
+    {Mdata_n 1 0.15 1 {data gate_b VSS}}
     {Mgate_n1 1 0.15 1 {gate_b ph2 gate_mid}}
     {Mgate_n2 1 0.15 1 {gate_mid out3 VSS}}
-    {Mdata_n 1 0.15 1 {data gate_b VSS}}
+    {Mstarve3n 4 0.5 4 {bottom3 nbias VSS}}
+    {Minv3n 2 2 1 {out3 in3 bottom3}}
+    {Mswitch3 0.13 0.3 1 {in3 fb23 out3}}
     {Mstarve2n 4 0.5 8 {bottom2 nbias VSS}}
     {Minv2n 2 2 1 {out2 in2 bottom2}}
-    {Mswitch2 0.13 0.3 1 {in2 fb23 out2}}
-    {Mswitch3 0.13 0.3 1 {in3 fb23 out3}}
+    {Mswitch2 0.13 0.3 1 {out2 fb23 in2}}
     {Mfb1b_n 0.13 0.15 1 {fb1_b fb1 VSS}}
     {Mdummy 0.13 0.15 1 {in1 fb1_b in1} 3}
     {Mswitch1 0.13 0.3 1 {in1 fb1 out1}}
@@ -118,11 +118,11 @@ set analog_pmos {
     {Msignal_rest_p 0.13 0.6 1 {VSIG sample_b plate_rest}}
     {Mrest_p 0.13 0.6 1 {VREST ph2_b plate_rest}}
     {Moffset_p 0.13 0.6 1 {TOFF ph2_b offset_plate}}
+    {Mdata_p 1 0.15 1 {data gate_b VDD}}
+    {Mgate_p2 1 0.15 1 {gate_b ph2 VDD}}
+    {Mgate_p1 1 0.15 1 {gate_b out3 VDD}}
     {Mstarve3p 4 0.5 3 {top3 pbias VDD}}
     {Minv3p 1 0.15 1 {out3 in3 top3}}
-    {Mgate_p1 1 0.15 1 {gate_b out3 VDD}}
-    {Mgate_p2 1 0.15 1 {gate_b ph2 VDD}}
-    {Mdata_p 1 0.15 1 {data gate_b VDD}}
     {Mstarve2p 4 0.5 7 {top2 pbias VDD}}
     {Minv2p 1 0.15 1 {out2 in2 top2}}
     {Mfb1b_p 0.13 0.3 1 {fb1_b fb1 VDD}}
@@ -135,7 +135,7 @@ set ports {VDD VSS IBIAS CLK RESETB VSIG VTHR VREST TOFF CMP}
 # nets that switch with the clock keep to their own band of tracks and spine columns; the
 # steady bias and input lines sit between the inverter outputs and in1
 set clocked {CLK clk_b clk_buf fb1 fb1_b fb1_mid fb23 d1 ds sample sample_b dp dp_mid ph2 ph2_b
-    gate_b gate_mid data out3 CMP RESETB reset master slave master_out master_back master_mid q_mid}
+    gate_b gate_mid data out3 CMP RESETB reset master slave master_out master_mid q_mid}
 set steady {IBIAS nbias nbias1 pbias pbias1 VSIG VTHR VREST TOFF VDD}
 set bias_lines {nbias nbias1 pbias pbias1}
 
@@ -332,20 +332,22 @@ proc place_row {type devices x0 edge rail_y} {
 # which shortens the gate stubs of the second and third switches beside in2 and in3.
 proc assign_tracks {spine_x right} {
     global pins clocked steady bias_lines
-    set bands {{} {} {} {} {} {}}
+    set bands {{} {} {} {} {} {} {}}
     foreach net [array names pins] {
         if {$net eq "VSS"} continue
         set xs {}
         foreach pin $pins($net) {lappend xs [lindex $pin 0]}
         if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
-        if {$net eq "out1"} {
+        if {$net in {out1 keeper_n ds}} {
             set band 0
         } elseif {$net in $clocked || $net eq "IBIAS"} {
             set band 1
         } elseif {$net eq "in1"} {
             set band 4
-        } elseif {$net eq "offset_plate"} {
+        } elseif {$net in {in2 out2 in3}} {
             set band 5
+        } elseif {$net eq "offset_plate"} {
+            set band 6
         } elseif {$net in $steady} {
             set band 3
         } else {
@@ -357,8 +359,9 @@ proc assign_tracks {spine_x right} {
     set tracks {}
     set base 0
     set shields 0
-    set top_shield [expr {[llength [lindex $bands 5]] > 0}]
-    foreach band $bands shield [list 0 1 0 0 $top_shield 0] {
+    set stage_shield [expr {[llength [lindex $bands 5]] + [llength [lindex $bands 6]] > 0}]
+    set top_shield [expr {[llength [lindex $bands 6]] > 0}]
+    foreach band $bands shield [list 0 1 0 0 $stage_shield $top_shield 0] {
         set spans [lsort -real -index 1 $band]
         set spans [concat [lmap span $spans {expr {[lindex $span 0] eq "fb23" ? $span : [continue]}}] \
             [lmap span $spans {expr {[lindex $span 0] eq "fb23" ? [continue] : $span}}]]
@@ -396,7 +399,8 @@ proc assign_tracks {spine_x right} {
             dict set tracks VSS [list $base $vss_x $right]
             incr base
         } elseif {$shield} {
-            dict set tracks VSS#[incr shields] [list $base $vss_x [lindex $band 0 2]]
+            set reach [tcl::mathfunc::max {*}[lmap span $band {lindex $span 2}]]
+            dict set tracks VSS#[incr shields] [list $base $vss_x $reach]
             incr base
         }
     }
@@ -811,9 +815,13 @@ dict for {net n} $count {
 # the flip-flop's weakly driven input, comes first after the VDD strap, with RESETB, which
 # stays put while the comparator runs, on its other side. The input lines run between the
 # bias lines, since the bias columns span two sections and coupled to each other there.
+# Neighbouring phase columns move in opposite directions at each CLK edge. Beside fb23, the
+# slowly rising fb1 was pulled along by it (2.7 fF), and the sequencer snapped within one
+# time point. ds keeps to the bottom track of its channel for the same reason with d1.
 set spine_x {}
 set x 0.5
-set first {data RESETB IBIAS VSIG nbias VTHR nbias1 VREST pbias TOFF pbias1}
+set first {data RESETB IBIAS VSIG nbias VTHR nbias1 VREST pbias TOFF pbias1
+    CLK CMP fb1 ph2_b fb23 ph2 sample sample_b}
 set shared [concat [lmap net $first {expr {$net in $shared ? $net : [continue]}}] \
     [lmap net $shared {expr {$net in $first ? [continue] : $net}}]]
 foreach group {quiet supply clocked} {

@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 -270 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {one 50 fF unit, data needs ns to
 move it, longer than the skew of
 CLK and CLKB} 360 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=Mt2n
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=Mk2n
 l=0.13u
 w=0.3u
 ng=1
@@ -84,13 +84,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -130 0 1 {name=l19 sig_type=std_logic lab=master_back}
+C {lab_pin.sym} 440 -130 0 1 {name=l19 sig_type=std_logic lab=master}
 C {lab_pin.sym} 400 -100 0 0 {name=l20 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 440 -70 0 1 {name=l21 sig_type=std_logic lab=master}
+C {lab_pin.sym} 440 -70 0 1 {name=l21 sig_type=std_logic lab=keeper_n}
 C {lab_pin.sym} 440 -100 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {keeper gate, closed only while the
-input gate is open} 360 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 100 0 0 {name=Mt2p
+T {keeper clock, on the master side so
+that keeper_n, not a wire that follows
+master_out, touches master in phase 2} 360 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 100 0 0 {name=Mk2p
 l=0.13u
 w=0.3u
 ng=1
@@ -98,11 +99,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 70 0 1 {name=l23 sig_type=std_logic lab=master_back}
+C {lab_pin.sym} 440 70 0 1 {name=l23 sig_type=std_logic lab=master}
 C {lab_pin.sym} 400 100 0 0 {name=l24 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 440 130 0 1 {name=l25 sig_type=std_logic lab=master}
+C {lab_pin.sym} 440 130 0 1 {name=l25 sig_type=std_logic lab=keeper_p}
 C {lab_pin.sym} 440 100 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {as Mt2n} 360 145 0 0 0.2 0.2 {}
+T {as Mk2n} 360 145 0 0 0.2 0.2 {}
 T {master nand, set on reset} 780 -810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -700 0 0 {name=Mm1p
 l=0.13u
@@ -164,9 +165,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 70 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 100 0 0 {name=l44 sig_type=std_logic lab=master_out}
-C {lab_pin.sym} 860 130 0 1 {name=l45 sig_type=std_logic lab=master_back}
+C {lab_pin.sym} 860 130 0 1 {name=l45 sig_type=std_logic lab=keeper_p}
 C {lab_pin.sym} 860 100 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {keeper inverter} 780 145 0 0 0.2 0.2 {}
+T {keeper, clocked by Mk2p and Mk2n} 780 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=Mk1n
 l=0.13u
 w=0.15u
@@ -175,7 +176,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 270 0 1 {name=l47 sig_type=std_logic lab=master_back}
+C {lab_pin.sym} 860 270 0 1 {name=l47 sig_type=std_logic lab=keeper_n}
 C {lab_pin.sym} 820 300 0 0 {name=l48 sig_type=std_logic lab=master_out}
 C {lab_pin.sym} 860 330 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 300 0 1 {name=l50 sig_type=std_logic lab=VSS}
