@@ -89,7 +89,12 @@ set logic_pmos {
 # lines end before the second stage, and the first inverter sits beside the capacitors, its
 # pmos past its starving device and away from the fb1 driver. The dummy's driver stands beside
 # the dummy, so that fb1_b follows fb1 with no long wire, and the output gate beside the third
-# inverter, so that out3 stays short and off the clock lines
+# inverter, so that out3 stays short and off the clock lines.
+# The output gate stands on the far side of the third inverter, data's inverter outermost, and
+# the third switch next to the third inverter. Every wire of the gate then ends short of in3's
+# pins and out3 short of in2's, so no stub of a later stage crosses an earlier stage's track
+# in phase. Drawn the other way, data, gate_b and out3 fed back into out3, in3 and in2 with
+# loop gains of several, and marginal decisions stopped ngspice
 set analog_nmos {
     {Msignal_n 0.13 0.3 1 {VSIG sample plate_thr}}
     {Mthreshold_n 0.13 0.3 1 {VTHR ph2 plate_thr}}
@@ -321,8 +326,12 @@ proc place_row {type devices x0 edge rail_y} {
 # channel
 
 # left-edge track assignment in bands from the bottom: out1, the clocked nets, the ground
-# track as a shield, the swinging analog nets, the steady lines, in1, and offset_plate above
-# a ground track on top.
+# track as a shield, the swinging analog nets, the steady lines, in1, the second stage's
+# lines between two ground tracks, and offset_plate on top.
+# in2, out2 and in3 sit above in1 so that in1's stubs from the rows below do not cross them,
+# which fed the third stage back into in1 in phase. Only the first inverter's pmos gate and
+# the array's exit still cross them. The keeper's and the sequencer's inner nodes keeper_n and
+# ds take the bottom band, so their stubs do not cross master and d1.
 # out1 takes the bottom track so that its stubs stay short and do not run beside in1's stubs
 # across the channel. in1's stubs cross every track below it, and any coupling to offset_plate
 # adds to Cofs, so offset_plate sits where only the first inverter's pmos gate crosses it.
@@ -815,9 +824,10 @@ dict for {net n} $count {
 # the flip-flop's weakly driven input, comes first after the VDD strap, with RESETB, which
 # stays put while the comparator runs, on its other side. The input lines run between the
 # bias lines, since the bias columns span two sections and coupled to each other there.
-# Neighbouring phase columns move in opposite directions at each CLK edge. Beside fb23, the
-# slowly rising fb1 was pulled along by it (2.7 fF), and the sequencer snapped within one
-# time point. ds keeps to the bottom track of its channel for the same reason with d1.
+# fb1 rises slowly and stands apart from fb23 and sample, which follow it the same way. Beside
+# fb23 it was pulled along (2.7 fF), and the sequencer snapped within one time point. The
+# order of the other phase columns sets the first switch's balance, and was chosen on
+# comparator_timing.
 set spine_x {}
 set x 0.5
 set first {data RESETB IBIAS VSIG nbias VTHR nbias1 VREST pbias TOFF pbias1

@@ -88,9 +88,9 @@ C {lab_pin.sym} 440 -130 0 1 {name=l19 sig_type=std_logic lab=master}
 C {lab_pin.sym} 400 -100 0 0 {name=l20 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 440 -70 0 1 {name=l21 sig_type=std_logic lab=keeper_n}
 C {lab_pin.sym} 440 -100 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {keeper clock, on the master side so
-that keeper_n, not a wire that follows
-master_out, touches master in phase 2} 360 -55 0 0 0.2 0.2 {}
+T {keeper clock on the master side, so
+no net that follows master_out
+touches master while CLK is low} 360 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 100 0 0 {name=Mk2p
 l=0.13u
 w=0.3u

@@ -32,7 +32,7 @@ C1 is ten 50 fF cap_cmim units (5.72 um square), C2 and C3 are two units each, a
 
 The third inverter drives a NAND with ph2 and an inverter, both of 0.15/1 um devices, into D of the output flip-flop. Outside phase 2 the flip-flop sees a firm low. The NAND's ph2 device sits on the output side, so its midpoint hangs on out3 rather than floating in phase 1.
 
-The output flip-flop is arbwake_flop, a master-slave cell of sg13_lv devices with an active-low reset, clocked from the comparator's buffer pair (clk_buf and clk_b). Its master is a transmission gate onto a 50 fF cap_cmim, transparent while CLK is low, followed by a NAND with RESETB and an inverter that closes the master's loop through a second gate while CLK is high. Its slave is a transmission gate (0.15/0.13 um NMOS, 0.15/1 um PMOS) onto 0.1 pF with no keeper, read by a NOR with the reset. No latch loop is closed while D can move, because ngspice with the kit's models flipped such latches inside a single time point (comparator-latch-solver.md). The slave holds its level on its own capacitance through CLK low. A long PMOS sets it on reset, and the master's NAND sets the master's output, so CMP stays low when the reset ends in either clock phase.
+The output flip-flop is arbwake_flop, a master-slave cell of sg13_lv devices with an active-low reset, clocked from the comparator's buffer pair (clk_buf and clk_b). Its master is a transmission gate onto a 50 fF cap_cmim, transparent while CLK is low, followed by a NAND with RESETB and a keeper, an inverter clocked by devices on the master's side, that closes the master's loop while CLK is high. The keeper's clock devices stand next to master so that no net that follows the NAND's output reaches master while CLK is low (comparator-layout-feedback.md). Its slave is a transmission gate (0.15/0.13 um NMOS, 0.15/1 um PMOS) onto 0.1 pF with no keeper, read by a NOR with the reset. No latch loop is closed while D can move, because ngspice with the kit's models flipped such latches inside a single time point (comparator-latch-solver.md). The slave holds its level on its own capacitance through CLK low. A long PMOS sets it on reset, and the master's NAND sets the master's output, so CMP stays low when the reset ends in either clock phase.
 
 The phase generator is built from sg13_lv devices only.
 

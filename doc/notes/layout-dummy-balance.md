@@ -14,6 +14,7 @@ On the extracted core the first switch's step (comparator_timing, referred to th
 | output gate beside the third inverter, second and third switches swapped | -624 uV | -497 uV | -929 uV |
 | and the dummy's gate stub run 3 um on past its track, beside in1 | +50 uV | +166 uV | -96 uV |
 | C1 split, out1 on the bottom track, the first inverter's pmos past its starving device, fb23 first in its band (commit 1b65e18) | -18 uV | +42 uV | -183 uV |
+| output gate beyond the third inverter, second stage above in1, clocked keeper, spine reordered (commit 35adeb2, comparator-layout-feedback.md) | +41 uV | +64 uV | -86 uV |
 
 ## Cause
 
