@@ -69,3 +69,15 @@ comparator_timing on commit 35adeb2:
 | toff_uv | 514 | 502 | 525 |
 
 DRC, LVS and the planted layout fault (layout_dummy_gate, caught by LVS) pass on commit 35adeb2.
+
+comparator_offset on commit 35adeb2, 30 samples at each corner (signoff sim, extracted core):
+
+| Corner | Runs with a decision | Mean | Sigma | Mean plus three sigma | Widest bracket |
+|---|---|---|---|---|---|
+| typical | 30 of 30 | 0.639 mV | 0.020 mV | 0.699 mV | 20 uV |
+| slow_cold | 29 of 30 | 0.597 mV | 0.011 mV | 0.630 mV | 20 uV |
+| fast_hot | 30 of 30 | 0.711 mV | 0.030 mV | 0.801 mV | 20 uV |
+
+## State
+
+slow_cold sample 6 still stops, at 699.333 us, in phase 2 of a decision near the threshold. The steps were at the 0.2 us limit while out3 crept through 0.44 V, and the last accepted step (164 ns) took gate_b from 0.85 to 0.65 V as data began to rise. No coupling of a later node back into the chain remains above 0.06 fF apart from the keeper's inner nodes into master (0.10 and 0.06 fF), and the cause of this stop was not found. The sequencer's fb1 to fb23 (1.30 fF) was not taken further, and no stop at a CLK edge came in these 89 runs.

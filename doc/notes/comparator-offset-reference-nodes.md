@@ -26,6 +26,10 @@ None of these changes ended the stops, and none of the bench's nets or the refer
 
 Sample 25 at fast_hot of that run ended without a message from ngspice. The deck's pause condition reads the pause time with six digits (276.658 us for 276.6584 us), a time point fell between the two, and the deck took the pause for a transient that stopped short. The deck now keeps its pause times on a 10 ns grid, which six digits hold exactly up to 10 ms. That change came after the run. With it the nominal typical run gave the same four offsets, and samples 1 to 25 at fast_hot (signoff sim, commit 2491f29) all reached a decision except 8, 14 and 17: sample 25 ran, and the pause times, moved by less than 10 ns, changed which draws stop.
 
+## Cause
+
+The stops came from loops of positive feedback that the drawing added to the output gate, the flip-flop's master, the first stage and the sequencer (comparator-layout-feedback.md). With those loops cut (commit 35adeb2), 89 of the 90 runs reached a decision, and slow_cold sample 6 still stops in phase 2.
+
 ## The node shunts
 
 `.option rshunt=1e12` moves the offset at fast_hot. For samples 3, 4 and 5 of the runs above, pos was 1.05, 1.03 and 1.07 mV with the shunts and 1.15, 1.13 and 1.17 mV without them. A shunt of 1 TOhm on in1 alone accounts for about 10 uV at the input, so another node is this sensitive to a picoampere, and it has not been found. The bench keeps the shunts, which were added for the stops on the schematic (comparator-offset-bench-timestep.md).
