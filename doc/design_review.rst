@@ -296,8 +296,8 @@ otherwise).
      - voids comparator_offset runs
      - Not found. Steps of at most 0.2 us gave the fewest stops; abstol, gmin, KLU, itl4 and trap
        integration moved which runs stop (doc/notes/comparator-offset-extracted-timestep.md). The
-       nodes that ngspice names are the reference's, as the deck's first unknowns; the reference
-       does not move, and the stops come while the output gate and flip-flop resolve (E4).
+       nodes that ngspice names are the reference's, as the deck's first unknowns. E4 found the
+       cause in couplings of the drawing that close loops of positive feedback.
      - comparator_offset on the extracted core, with the stopped runs in signoff/pending.
    * - L6
      - The output gate sat in the logic rows, so out3 ran on the spine beside ph2 (11.7 fF), and the
@@ -367,11 +367,13 @@ from the extracted comparator with every other block from its schematic.
      - Runs of comparator_offset stop with a timestep too small, and ngspice names the reference's
        nodes.
      - the offset row has no statistic
-     - Traced, not fixed: the reference's nodes do not move (enb within 6.6 pV over a run); ngspice
-       names them as the deck's first unknowns; the stops come in phase 2 while the drawn core's
-       output gate and flip-flop resolve a decision near the threshold. Moving the reference, no
-       node shunts and 0.5 us steps did not end them (comparator-offset-reference-nodes.md).
-     - comparator_offset at every corner; the row stands in signoff/pending.
+     - The reference's nodes do not move (enb within 6.6 pV over a run); ngspice names them as the
+       deck's first unknowns. The stops came from loops of positive feedback that the drawing's
+       couplings closed around the output gate, the first stage, the flip-flop's keeper and the
+       phase sequencer. The output gate moved beyond the third inverter, the second stage's nets
+       took a band above in1, and the keeper became a clocked inverter: 89 of 90 runs now reach a
+       decision (comparator-layout-feedback.md).
+     - comparator_offset at every corner; the row stands in signoff/pending for slow_cold sample 6.
    * - E5
      - The offset search ended on a 0.156 mV bracket, so the sigma measured the search step.
      - offset statistic meaningless

@@ -124,9 +124,9 @@ published circuit in four ways: the weighted threshold above, and the three belo
 
 | Change | Why | Measured effect (nominal die, extracted; typical, slow_cold, fast_hot) |
 |---|---|---|
-| The inverters are current-starved, each capped by a PMOS mirrored from the reference | an inverter at its trip point otherwise draws tens of microamperes at 1.2 V | auto-zero time constant of the first inverter 0.138, 0.187 and 0.108 us against a budget of 2.5 us |
+| The inverters are current-starved, each capped by a PMOS mirrored from the reference | an inverter at its trip point otherwise draws tens of microamperes at 1.2 V | auto-zero time constant of the first inverter 0.133, 0.188 and 0.102 us against a budget of 2.5 us |
 | The channels are long (NMOS 2/2 um) | gain at 1.2 V, since the residual offset is the first threshold error over one plus the gain | first inverter gain about 28 (a scratch run of the first circuit, not repeated on the present one) |
-| The input is sampled as the first feedback switch opens, and the input switch opens later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the first switch opens, after the dummy, referred to the input: -12, +62 and -178 uV against 300 uV; the balance rests on the dummy's wiring |
+| The input is sampled as the first feedback switch opens, and the input switch opens later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the first switch opens, after the dummy, referred to the input: +44, +78 and -83 uV against 300 uV; the balance rests on the dummy's wiring |
 
 The figures in this section come from comparator_timing and comparator_offset, which simulate
 Magic's extraction of the drawn cell, biased by the reference's schematic.
@@ -136,20 +136,22 @@ VTHR after a -30 mV one). Cofs (1.17 um) and its wiring give TOFF's share, 5.0 t
 
 | Part, referred to the input | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| TOFF at 0.1 V | 0.522 mV | 0.501 mV | 0.532 mV |
-| every switch, first with its dummy | +0.074 mV | +0.161 mV | -0.107 mV |
-| droop over phase 2 | +0.033 mV | +0.031 mV | +0.077 mV |
-| sum | 0.629 mV | 0.692 mV | 0.502 mV |
+| TOFF at 0.1 V | 0.514 mV | 0.502 mV | 0.525 mV |
+| every switch, first with its dummy | +0.110 mV | +0.154 mV | -0.037 mV |
+| droop over phase 2 | +0.038 mV | +0.037 mV | +0.080 mV |
+| sum | 0.663 mV | 0.693 mV | 0.567 mV |
 
 comparator_offset searches the threshold after a +30 mV, a -30 mV and a marginal decision of
 either sign, each search ending on a bracket of 20 uV or less, and the worst of the four counts.
 OFFSET_TEXT
 
 The output flip-flop is arbwake_flop, the project's own master-slave cell, not a kit cell. Its
-master is a transmission gate onto a 50 fF node and its slave holds its level on 0.1 pF through
-CLK low, with no latch loop closed while its input can move, because ngspice accepted a closed
-latch in its other state when a neighbouring node crossed mid-rail
-(doc/notes/comparator-latch-solver.md). The slave droops by at most 63 mV over CLK low at fast_hot.
+master is a transmission gate onto a 50 fF node, held through CLK high by a clocked inverter whose
+clock devices sit on the master side, and its slave holds its level on 0.1 pF through CLK low. No
+latch loop is closed while the input can move, because ngspice accepted a closed latch in its other
+state when a neighbouring node crossed mid-rail (doc/notes/comparator-latch-solver.md), and no net
+that follows the output touches the master while CLK is low (doc/notes/comparator-layout-feedback.md).
+The slave droops by at most 60 mV over CLK low at fast_hot.
 
 ### Timing
 
@@ -159,18 +161,18 @@ runs from the earlier signal at 10% (or 90%) to the later one at 50%.
 | Event | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | first feedback switch opens (sample) | 4.0 ns | 6.9 ns | 2.7 ns |
-| gap to the second and third switches | 8.2 ns | 11.2 ns | 6.6 ns |
-| gap to the input switch opening | 8.3 ns | 11.7 ns | 6.8 ns |
-| gap to phase 2 | 12.3 ns | 14.9 ns | 12.1 ns |
-| shortest gap (row phase_gap, at least 2 ns) | 8.2 ns | 11.2 ns | 6.6 ns |
+| gap to the second and third switches | 8.5 ns | 11.6 ns | 6.8 ns |
+| gap to the input switch opening | 9.0 ns | 12.6 ns | 7.1 ns |
+| gap to phase 2 | 11.7 ns | 14.2 ns | 11.3 ns |
+| shortest gap (row phase_gap, at least 2 ns) | 8.5 ns | 11.6 ns | 6.8 ns |
 | flip-flop clock after CLK | 2.7 ns | 5.8 ns | 1.2 ns |
-| phase 2 ends after the flip-flop clock, so D holds | 7.3 ns | 8.5 ns | 6.7 ns |
+| phase 2 ends after the flip-flop clock, so D holds | 6.9 ns | 8.0 ns | 6.3 ns |
 
 ## Layout
 
 The comparator core (arbwake_comparator with arbwake_flop) is drawn by layout/arbwake_comparator.tcl
 in Magic with the kit's device generators; `make layout` writes build/layout/arbwake_comparator.gds.
-It is 182.7 by 129.5 um (23,663 um2, row core_area). The other blocks are not drawn.
+It is 182.7 by 130.9 um (23,919 um2, row core_area, reported only). The other blocks are not drawn.
 
 ![arbwake_comparator layout](layout.png)
 
@@ -192,7 +194,7 @@ columns at the left edge, where every port is labelled on metal2.
 | in1 leaves the array beside a driven tab, away from Cofs's plate, and out1 takes the bottom track of its channel | 0.30 fF from in1 to the TOFF plate and 0.72 fF to out1 remain (design review E2) |
 | The first switch and its dummy sit side by side in the same orientation, with the dummy's driver beside it and the dummy's gate stub run 3 um past its track beside in1 | fb1 and fb1_b couple into in1 in the ratio that the dummy's charge needs (design review L3) |
 | The first inverter's PMOS stands past its starving device, away from the fb1 driver | its out1 contact faces the array rather than in1's stubs |
-| The output gate sits beside the third inverter, and the second switch comes before the third | out3 stays off the clock lines and away from in2 (design review L6) |
+| The output gate stands beyond the third inverter, data's inverter outermost, and in2, out2 and in3 take a band of their own above in1 between two ground tracks | no later stage's wire crosses an earlier node that moves the same way, so the drawing closes no loop of positive feedback (design review E4) |
 | Steady nets, the supply straps and clocked nets take separate groups of edge columns, and the bias lines run apart | 2.3 fF in all between the bias lines (design review L1, E2) |
 | m units of a starving device are stacked in one column and strapped on metal2 | they share one well and one gate line, and each unit gets its own mismatch draw in the extracted netlist |
 

@@ -37,3 +37,7 @@ A shorter dummy stub lowers the offset as fast as it lowers the step, and the st
 | stub 2.2 um | -177 uV / not run | 0.555 mV |
 
 At 2.5 um fast_hot already fails switch_injection (300 uV), so the stub stays at 3 um and the nominal offset misses the +0.5 +/- 0.1 mV aim by about 0.1 mV. Closing it needs a dummy whose own channel charge, not its wiring, cancels the switch, so that the balance holds over corners.
+
+## State
+
+With the output path redrawn without feedback couplings (comparator-layout-feedback.md) and C1 split seven to three, the nominal die reads 0.635, 0.595 and 0.725 mV at typical, slow_cold and fast_hot (comparator_offset --samples 0, commit aa06860), still above the aim at typical and fast_hot. The item stands in signoff/pending (comparator_nominal_offset).
