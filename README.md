@@ -43,7 +43,33 @@ of `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME. The From c
 figure comes from the extracted comparator (with every other block from its schematic) or from the
 schematics alone.
 
-CI_TABLE
+| Figure | typical | slow_cold | fast_hot | Limit | Bench | From | Seconds a run |
+|---|---|---|---|---|---|---|---|
+| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | extracted comparator | 551 |
+| bit errors at 10 mV, every edge judged | 0 | 0 | 0 | 0 | chain | extracted comparator | 554 to 571 |
+| bit errors at 100 mV, every edge judged | | 0 | 0 | 0 (project row) | chain | extracted comparator | 671, 681 |
+| bit errors at 3 mV (stretch) | 12, byte wrong | | | 0 (typical) | chain | extracted comparator | 545 |
+| narrowest high / low pulse on DATA at 5 mV | 91.6 / 122.1 us | | | at least 62.5 us (project rows) | chain | extracted comparator | |
+| narrowest high / low pulse on DATA at 10 mV | 122.1 / 91.6 us | 122.1 / 91.5 us | 122.1 / 122.1 us | at least 62.5 us (project rows) | chain | extracted comparator | |
+| DATA delay at 5 mV, rising / falling | 80.8 / 72.0 us | | | | chain | extracted comparator | |
+| DATA delay at 10 mV, rising / falling | 65.5 / 77.8 us | 74.9 / 77.8 us | 74.9 / 77.8 us | | chain | extracted comparator | |
+| first DATA edge after EN at 10 mV (the first chip) | 1.7345 ms | 1.7345 ms | 1.7345 ms | at least 1.5 ms | chain | extracted comparator | |
+| supply current at 10 mV | 5.23 uA | 3.24 uA | 7.66 uA | at most 40 uA (typical) | chain | extracted comparator | |
+| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | extracted comparator | 225 to 242 |
+| comparator offset, mean plus three sigma over the runs that reached a decision | 0.699 mV (30 of 30) | 0.628 mV (26 of 30) | 0.798 mV (30 of 30) | within 4 mV | comparator_offset | extracted comparator | 6 to 48 |
+| shortest gap between non-overlapping phases | 8.47 ns | 11.55 ns | 6.82 ns | at least 2 ns (project row) | comparator_timing | extracted comparator | 6 to 8 |
+| auto-zero time constant of the first inverter | 0.133 us | 0.188 us | 0.102 us | at most 2.5 us (project row) | comparator_timing | extracted comparator | |
+| first switch's injection after its dummy, at the input | +44 uV | +78 uV | -83 uV | within 300 uV (project row) | comparator_timing | extracted comparator | |
+| droop over phase 2, at the input | +38 uV | +37 uV | +80 uV | within 100 uV (project row) | comparator_timing | extracted comparator | |
+| TOFF's share of the threshold at 0.1 V | 514 uV | 502 uV | 525 uV | | comparator_timing | extracted comparator | |
+| comparator core area | 23,919 um2 | | | reported only | drawn cell | layout | |
+| rest replica minus the idle level of vsig, mean minus and plus three sigma | -0.590 / 0.831 mV | -0.525 / 0.911 mV | -0.517 / 0.914 mV | -0.8 to 1.5 mV (project row) | rest_offset | schematic | 3 to 8 |
+| reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup | schematic | |
+| amplifier loop phase margin | 74.7 deg | 77.3 deg | 71.3 deg | at least 55 deg | amplifier_loop | schematic | |
+| closed-loop gain at 125 kHz | 10.05 | 9.37 | 10.64 | 9 to 11 (project row) | amplifier_loop | schematic | |
+| averager time constant, from the detector, comparator load attached | 212.5 us | 216.5 us | 195.8 us | 175 to 325 us (project row) | averager_step | extracted comparator | 205 to 215 |
+| detector step at 5 mV / 10 mV | 7.92 / 29.7 mV | | | | detector_step | extracted comparator (commit d62f58c) | |
+| detector carrier ripple at 5 mV | 1.08 mV | | | | detector_step | extracted comparator (commit d62f58c) | |
 
 The seconds are ngspice's "Total analysis time" of each run in that `.ci/run`, on a machine that
 ran eight of them at once. detector_step has no row, so `signoff run` does not run it; its figures

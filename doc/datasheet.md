@@ -12,7 +12,8 @@ All figures below come from transistor-level simulations in ngspice with the kit
 corners of the table under Conditions, and each names the bench and the run that printed it. The
 comparator core is drawn (see Layout). Every bench that holds it simulates its extracted netlist
 (capacitance only), with every other block from its schematic. Unless a table says otherwise the
-figures come from `signoff sim` runs of commit d62f58c.
+figures come from the `signoff run` of `.ci/run` on a clean clone of commit 87903a8, or from
+`signoff sim` runs of the same circuit.
 
 ## Ports
 
@@ -63,20 +64,26 @@ must judge DATA by its edges or by the intervals between them, and allow for the
 table: each edge within one CLK period of its chip boundary plus its direction's delay, and every
 pulse at least as wide as the narrowest one below.
 
-| Figure (chain, the bench's CLK phase) | typical | slow_cold | fast_hot |
+| Figure (chain, the bench's CLK phase, .ci/run of commit 87903a8) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | bit errors at 5 mV, every edge judged | 0 | | |
 | rising / falling delay at 5 mV | 80.8 / 72.0 us | | |
 | narrowest high / low pulse at 5 mV | 91.6 / 122.1 us | | |
 | bit errors at 10 mV | 0 | 0 | 0 |
-| rising / falling delay at 10 mV | 74.9 / 77.8 us | 74.9 / 77.8 us | 74.9 / 77.8 us |
-| narrowest high / low pulse at 10 mV | 122.1 / 122.1 us | 122.1 / 91.5 us | 122.1 / 122.1 us |
+| rising / falling delay at 10 mV | 65.5 / 77.8 us | 74.9 / 77.8 us | 74.9 / 77.8 us |
+| narrowest high / low pulse at 10 mV | 122.1 / 91.6 us | 122.1 / 91.5 us | 122.1 / 122.1 us |
 | first DATA edge after EN at 10 mV | 1.7345 ms | 1.7345 ms | 1.7345 ms |
 | bit errors at 3 mV (stretch) | 12, byte wrong | | |
-| bit errors at 30 mV | | 2 | |
 
 A chip is 125 us, so the narrowest pulse leaves 29 us of margin to the 62.5 us at which an interval
-decoder would call a single chip a glitch. RESULTS_100MV
+decoder would call a single chip a glitch.
+
+At 100 mV the amplifier clips and the chain still gave no error at slow_cold and fast_hot (project
+row errors_100mv, .ci/run of commit 87903a8), with rising and falling delays of 50.2 and 138.9 us at
+slow_cold and 50.2 and 108.3 us at fast_hot. The detector discharges slowly after a strong chip,
+so at slow_cold single off chips reach DATA as low pulses of 30.5 to 61 us. An edge-judging decoder
+reads them right; an interval decoder that calls a pulse under half a chip a glitch does not. No
+row holds the pulse width at 100 mV (signoff/pending, pulse_width_100mv).
 
 RESULTS_PHASES
 
@@ -99,19 +106,22 @@ averager's time constant were chosen by replaying chain runs over both (doc/note
 
 | Change from the published circuit | Measured effect |
 |---|---|
-| threshold VREST + 0.7 (VTHR - VREST), from C1's units | bit errors at 5 mV typical 4 to 0 and at 10 mV 2, 4, 0 to 0, 0, 0; narrowest pulse at 5 mV typical 30.5 to 91.6 us (chain, extracted comparator, .ci/run of commit 1ed30dc against signoff sim of commit d62f58c) |
+| threshold VREST + 0.7 (VTHR - VREST), from C1's units | bit errors at 5 mV typical 4 to 0, at 10 mV 2, 4, 0 to 0, 0, 0 and at 100 mV 2, 2 to 0, 0; narrowest pulse at 5 mV typical 30.5 to 91.6 us (chain, extracted comparator, .ci/run of commit 1ed30dc against that of commit 87903a8) |
 | detector tail 105 nA instead of 21 nA | the detector's fall keeps up with a chip's end at 10 mV, at five times the tail current |
-| averager at 19 pF and M6 at 1.6 um | time constant 213, 216 and 196 us at typical, slow_cold and fast_hot (averager_step), in the band that the weighted threshold needs |
+| averager at 19 pF and M6 at 1.6 um | time constant 213, 216 and 196 us at typical, slow_cold and fast_hot (averager_step, comparator load attached), in the band that the weighted threshold needs |
 
 The rest level's accuracy is one-sided. An error of VREST upward raises the threshold and costs
 only sensitivity. An error downward lowers the threshold with no carrier by (1 - k) times the error,
 and DATA stays low as long as that stays below TOFF's share of the threshold. With k = 0.7 and
 TOFF's share of 0.50 to 0.53 mV at 0.1 V, VREST may sit up to 1.67 mV below the idle level of VSIG.
 
-| Figure (rest_offset, 30 mismatch samples a corner, REST_RUN) | typical | slow_cold | fast_hot | Limit |
+| Figure (rest_offset, 30 mismatch samples a corner, schematic, REST_RUN) | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| VREST minus the idle level of VSIG, mean | REST_MEAN | | |
-| mean minus / plus three sigma | REST_3S | | -0.8 / 1.5 mV |
+| VREST minus the idle level of VSIG, mean | 0.120 mV | 0.193 mV | 0.199 mV | |
+| sigma | 0.237 mV | 0.239 mV | 0.238 mV | |
+| mean minus / plus three sigma | -0.590 / 0.831 mV | -0.525 / 0.911 mV | -0.517 / 0.914 mV | -0.8 / 1.5 mV |
+
+The lowest figure, -0.59 mV, leaves (1 - 0.7) x 0.59 = 0.18 mV against TOFF's 0.50 mV.
 
 ## Comparator
 
@@ -143,7 +153,24 @@ VTHR after a -30 mV one). Cofs (1.17 um) and its wiring give TOFF's share, 5.0 t
 
 comparator_offset searches the threshold after a +30 mV, a -30 mV and a marginal decision of
 either sign, each search ending on a bracket of 20 uV or less, and the worst of the four counts.
-OFFSET_TEXT
+Over mismatch (30 samples a corner, .ci/run of commit 87903a8) four slow_cold runs stopped in ngspice
+with a timestep too small, so signoff printed no statistic and the row stands open
+(signoff/pending). The figures below are taken over the runs that reached a decision, from the
+same run folders.
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| runs that reached a decision | 30 of 30 | 26 of 30 | 30 of 30 | |
+| offset, mean | 0.639 mV | 0.595 mV | 0.712 mV | |
+| offset, sigma | 0.020 mV | 0.011 mV | 0.029 mV | |
+| offset, mean plus three sigma | 0.699 mV | 0.628 mV | 0.798 mV | 4 mV |
+| offset of the nominal die (signoff sim, --samples 0) | 0.635 mV | 0.595 mV | 0.725 mV | |
+
+The nominal die sits above the planned 0.4 to 0.6 mV at typical and fast_hot, by 0.035 and
+0.125 mV, mostly from the first switch's dummy wiring (doc/notes/layout-nominal-offset.md). Each
+of the starving devices' m units is a device of its own in the extracted netlist, with its own
+mismatch draw, where the schematic draws one for all m. The offset bench shunts every node with
+1 TOhm, as the chain does (doc/notes/comparator-offset-bench-timestep.md).
 
 The output flip-flop is arbwake_flop, the project's own master-slave cell, not a kit cell. Its
 master is a transmission gate onto a 50 fF node, held through CLK high by a clocked inverter whose
