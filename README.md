@@ -83,7 +83,12 @@ Each file in doc/records/ names the make target that wrote it (signoff sim).
 
 | Record | Result |
 |---|---|
-RECORDS_TABLE
+| phases.txt: 5 and 10 mV, typical, 16 CLK phases | 0 errors at 15 of 16 phases at each amplitude; 2 errors at one phase each (one rise 34.7 and 33.0 us late); narrowest pulse 91.55 us or more |
+| strong.txt: 20, 30, 50 and 100 mV, slow_cold and fast_hot, 4 CLK phases | 0 errors in 31 of 32 runs; 2 at 30 mV slow_cold at the bench's phase (the first rise 34.1 us early); low pulses of 61.0 us at slow_cold and 30.5 us at 100 mV slow_cold |
+| stimuli_5mv.txt: 5 mV, typical, TOFF and CLK rate | made with the schematic comparator and the averaged threshold, not run again: TOFF 0 V 2 errors, 0.3 V 4, 0.6 V no DATA edge; CLK 3% fast 0; CLK 3% slow stopped (2 errors with abstol 1e-13) |
+| crossings.txt: each block's shortest bench at slow_cold, slow_cold at 1.32 V, fast_hot at 1.08 V, sf, fs and both extremes with the opposite passives | made before the comparator was drawn and before the weighted threshold, not run again: every block ran and every row was met |
+
+phases.txt and strong.txt were made on the circuit of commit 87903a8 with the extracted comparator.
 
 ## Views
 

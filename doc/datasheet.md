@@ -83,9 +83,14 @@ row errors_100mv, .ci/run of commit 87903a8), with rising and falling delays of 
 slow_cold and 50.2 and 108.3 us at fast_hot. The detector discharges slowly after a strong chip,
 so at slow_cold single off chips reach DATA as low pulses of 30.5 to 61 us. An edge-judging decoder
 reads them right; an interval decoder that calls a pulse under half a chip a glitch does not. No
-row holds the pulse width at 100 mV (signoff/pending, pulse_width_100mv).
+row holds the pulse width at 20 to 100 mV, where single off chips reach DATA as 61 us low pulses at slow_cold (signoff/pending, pulse_width_strong).
 
-RESULTS_PHASES
+The bench's CLK phase is one of many. At 16 CLK phases (make phases, doc/records/phases.txt) the
+chain gave no error at 15 of 16 phases at 5 mV typical and at 15 of 16 at 10 mV. In each failing
+phase one rise after an off chip landed 33 to 35 us late, just outside one CLK period. The
+narrowest pulse was 91.5 us or more at every phase. From 20 to 100 mV at slow_cold and fast_hot
+and 4 CLK phases (make strong, doc/records/strong.txt) 31 of 32 runs gave no error. At 30 mV
+slow_cold the packet's first rise landed 34.1 us early at the bench's own phase.
 
 ## Weighted threshold
 
