@@ -39,24 +39,24 @@ only. The other blocks are transistor-level schematics with estimated wire loads
 logic runs as XSPICE gates from its synthesised netlist, with kit buffers at transistor level
 driving DATA and the comparator's RESETB (doc/notes/chain-logic-convergence.md). None of the
 figures comes from the chain model, which is not built yet. The figures come from the `signoff run`
-of `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME. The From column says whether a
+of `.ci/run` on a clean clone of commit e67f9d8 with an empty HOME. The From column says whether a
 figure comes from the extracted comparator (with every other block from its schematic) or from the
 schematics alone.
 
 | Figure | typical | slow_cold | fast_hot | Limit | Bench | From | Seconds a run |
 |---|---|---|---|---|---|---|---|
-| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | extracted comparator | 551 |
-| bit errors at 10 mV, every edge judged | 0 | 0 | 0 | 0 | chain | extracted comparator | 554 to 571 |
-| bit errors at 100 mV, every edge judged | | 0 | 0 | 0 (project row) | chain | extracted comparator | 671, 681 |
-| bit errors at 3 mV (stretch) | 12, byte wrong | | | 0 (typical) | chain | extracted comparator | 545 |
+| bit errors at 5 mV, every edge judged | 0 | | | 0 (typical) | chain | extracted comparator | 545 |
+| bit errors at 10 mV, every edge judged | 0 | 0 | 0 | 0 | chain | extracted comparator | 544 to 550 |
+| bit errors at 100 mV, every edge judged | | 0 | 0 | 0 (project row) | chain | extracted comparator | 668, 677 |
+| bit errors at 3 mV (stretch) | 12, byte wrong | | | 0 (typical) | chain | extracted comparator | 535 |
 | narrowest high / low pulse on DATA at 5 mV | 91.6 / 122.1 us | | | at least 62.5 us (project rows) | chain | extracted comparator | |
 | narrowest high / low pulse on DATA at 10 mV | 122.1 / 91.6 us | 122.1 / 91.5 us | 122.1 / 122.1 us | at least 62.5 us (project rows) | chain | extracted comparator | |
 | DATA delay at 5 mV, rising / falling | 80.8 / 72.0 us | | | | chain | extracted comparator | |
 | DATA delay at 10 mV, rising / falling | 65.5 / 77.8 us | 74.9 / 77.8 us | 74.9 / 77.8 us | | chain | extracted comparator | |
 | first DATA edge after EN at 10 mV (the first chip) | 1.7345 ms | 1.7345 ms | 1.7345 ms | at least 1.5 ms | chain | extracted comparator | |
 | supply current at 10 mV | 5.23 uA | 3.24 uA | 7.66 uA | at most 40 uA (typical) | chain | extracted comparator | |
-| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | extracted comparator | 225 to 242 |
-| comparator offset, mean plus three sigma over the runs that reached a decision | 0.699 mV (30 of 30) | 0.628 mV (26 of 30) | 0.798 mV (30 of 30) | within 4 mV | comparator_offset | extracted comparator | 6 to 48 |
+| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | extracted comparator | 227 to 247 |
+| comparator offset, mean plus three sigma over the runs that reached a decision | 0.699 mV (30 of 30) | 0.628 mV (26 of 30) | 0.798 mV (30 of 30) | within 4 mV | comparator_offset | extracted comparator | 6 to 57 (40 median) |
 | shortest gap between non-overlapping phases | 8.47 ns | 11.55 ns | 6.82 ns | at least 2 ns (project row) | comparator_timing | extracted comparator | 6 to 8 |
 | auto-zero time constant of the first inverter | 0.133 us | 0.188 us | 0.102 us | at most 2.5 us (project row) | comparator_timing | extracted comparator | |
 | first switch's injection after its dummy, at the input | +44 uV | +78 uV | -83 uV | within 300 uV (project row) | comparator_timing | extracted comparator | |
@@ -67,7 +67,7 @@ schematics alone.
 | reference settling to 5% after EN | 2.93 us | 3.40 us | 2.57 us | at most 100 us | reference_startup | schematic | |
 | amplifier loop phase margin | 74.7 deg | 77.3 deg | 71.3 deg | at least 55 deg | amplifier_loop | schematic | |
 | closed-loop gain at 125 kHz | 10.05 | 9.37 | 10.64 | 9 to 11 (project row) | amplifier_loop | schematic | |
-| averager time constant, from the detector, comparator load attached | 212.5 us | 216.5 us | 195.8 us | 175 to 325 us (project row) | averager_step | extracted comparator | 205 to 215 |
+| averager time constant, from the detector, comparator load attached | 212.5 us | 216.5 us | 195.8 us | 175 to 325 us (project row) | averager_step | extracted comparator | 209 to 226 |
 | detector step at 5 mV / 10 mV | 7.92 / 29.7 mV | | | | detector_step | extracted comparator (commit d62f58c) | |
 | detector carrier ripple at 5 mV | 1.08 mV | | | | detector_step | extracted comparator (commit d62f58c) | |
 
@@ -75,7 +75,18 @@ The seconds are ngspice's "Total analysis time" of each run in that `.ci/run`, o
 ran eight of them at once. detector_step has no row, so `signoff run` does not run it; its figures
 come from `signoff sim` of commit d62f58c.
 
-CI_SUMMARY
+signoff leaves comparator_offset open: four of its 90 runs (slow_cold samples 4, 13, 15 and 28)
+stopped in ngspice with a timestep too small, so it printed no statistic; the row above is taken
+from the other 86 run folders (signoff/pending). The rest replica row is judged on schematics, and
+the comparator load in rest_offset is its input capacitance (benches/rest_offset.sp).
+
+`.ci/run` of commit e67f9d8 on a clean clone with an empty HOME, on an 8-core machine, passed
+(exit 0) in 21.5 minutes of wall time and 160.2 CPU-minutes (user and system time of its child
+processes). Both configurations ended in SIGNOFF OPEN with every failing item in signoff/pending,
+the lock compared equal, and both planted faults (the start-up branch and the layout's dummy gate)
+were caught. A chain run costs about 9 CPU-minutes against the budget of 6 and accepts 127,143
+time points at 5 mV typical, against the 120,113 of the averaged threshold's circuit
+(chain_cpu_budget in signoff/pending).
 
 ## Records outside CI
 

@@ -12,7 +12,7 @@ All figures below come from transistor-level simulations in ngspice with the kit
 corners of the table under Conditions, and each names the bench and the run that printed it. The
 comparator core is drawn (see Layout). Every bench that holds it simulates its extracted netlist
 (capacitance only), with every other block from its schematic. Unless a table says otherwise the
-figures come from the `signoff run` of `.ci/run` on a clean clone of commit 87903a8, or from
+figures come from the `signoff run` of `.ci/run` on a clean clone of commit e67f9d8, or from
 `signoff sim` runs of the same circuit.
 
 ## Ports
@@ -64,7 +64,7 @@ must judge DATA by its edges or by the intervals between them, and allow for the
 table: each edge within one CLK period of its chip boundary plus its direction's delay, and every
 pulse at least as wide as the narrowest one below.
 
-| Figure (chain, the bench's CLK phase, .ci/run of commit 87903a8) | typical | slow_cold | fast_hot |
+| Figure (chain, the bench's CLK phase, .ci/run of commit e67f9d8) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | bit errors at 5 mV, every edge judged | 0 | | |
 | rising / falling delay at 5 mV | 80.8 / 72.0 us | | |
@@ -79,11 +79,12 @@ A chip is 125 us, so the narrowest pulse leaves 29 us of margin to the 62.5 us a
 decoder would call a single chip a glitch.
 
 At 100 mV the amplifier clips and the chain still gave no error at slow_cold and fast_hot (project
-row errors_100mv, .ci/run of commit 87903a8), with rising and falling delays of 50.2 and 138.9 us at
+row errors_100mv, .ci/run of commit e67f9d8), with rising and falling delays of 50.2 and 138.9 us at
 slow_cold and 50.2 and 108.3 us at fast_hot. The detector discharges slowly after a strong chip,
 so at slow_cold single off chips reach DATA as low pulses of 30.5 to 61 us. An edge-judging decoder
-reads them right; an interval decoder that calls a pulse under half a chip a glitch does not. No
-row holds the pulse width at 20 to 100 mV, where single off chips reach DATA as 61 us low pulses at slow_cold (signoff/pending, pulse_width_strong).
+reads them right; an interval decoder that calls a pulse under half a chip a glitch does not. From
+20 to 50 mV at slow_cold the narrowest low pulse is 61.0 us. No row holds the pulse width above
+10 mV (signoff/pending, pulse_width_strong).
 
 The bench's CLK phase is one of many. At 16 CLK phases (make phases, doc/records/phases.txt) the
 chain gave no error at 15 of 16 phases at 5 mV typical and at 15 of 16 at 10 mV. In each failing
@@ -102,8 +103,8 @@ chain gave 4 errors at 5 mV typical and 2, 4 and 0 at 10 mV on the drawn core, a
 chip reached DATA as a 30.5 us pulse (design review E1 and E7).
 
 arbwake therefore decides VSIG against VREST + k (VTHR - VREST) with k = 0.7. In phase 2 seven of
-C1's ten units take VTHR and three take VREST, so the weighting costs one more pair of switches for each plate and no current.
-VREST comes from a replica of the detector's idle output: the pair's copy runs at the detector's
+C1's ten units take VTHR and three take VREST, so the weighting costs one more pair of switches for
+each plate and no current. VREST comes from a replica of the detector's idle output: the pair's copy runs at the detector's
 current density from a low-passed va (4 MOhm and 5 pF), so the amplifier's offset reaches both. The
 threshold then sits lower on the square-law ring-up, where the first rise and the later ones cross
 it at nearly the same time, and it moves only 0.7 times as much with the run lengths. k and the
@@ -111,8 +112,8 @@ averager's time constant were chosen by replaying chain runs over both (doc/note
 
 | Change from the published circuit | Measured effect |
 |---|---|
-| threshold VREST + 0.7 (VTHR - VREST), from C1's units | bit errors at 5 mV typical 4 to 0, at 10 mV 2, 4, 0 to 0, 0, 0 and at 100 mV 2, 2 to 0, 0; narrowest pulse at 5 mV typical 30.5 to 91.6 us (chain, extracted comparator, .ci/run of commit 1ed30dc against that of commit 87903a8) |
-| detector tail 105 nA instead of 21 nA | the detector's fall keeps up with a chip's end at 10 mV, at five times the tail current |
+| threshold VREST + 0.7 (VTHR - VREST), from C1's units | bit errors at 5 mV typical 4 to 0, at 10 mV 2, 4, 0 to 0, 0, 0 and at 100 mV 2, 2 to 0, 0; narrowest pulse at 5 mV typical 30.5 to 91.6 us (chain, extracted comparator, .ci/run of commit 1ed30dc against that of commit e67f9d8) |
+| detector tail 105 nA instead of 21 nA | the detector's fall keeps up with a chip's end at 10 mV; the carrier ripple at 5 mV typical grows from 0.29 to 1.08 mV and the step falls from 9.22 to 7.92 mV (detector_step, commit 8efc4bc against commit d62f58c) |
 | averager at 19 pF and M6 at 1.6 um | time constant 213, 216 and 196 us at typical, slow_cold and fast_hot (averager_step, comparator load attached), in the band that the weighted threshold needs |
 
 The rest level's accuracy is one-sided. An error of VREST upward raises the threshold and costs
@@ -120,7 +121,7 @@ only sensitivity. An error downward lowers the threshold with no carrier by (1 -
 and DATA stays low as long as that stays below TOFF's share of the threshold. With k = 0.7 and
 TOFF's share of 0.50 to 0.53 mV at 0.1 V, VREST may sit up to 1.67 mV below the idle level of VSIG.
 
-| Figure (rest_offset, 30 mismatch samples a corner, schematic, REST_RUN) | typical | slow_cold | fast_hot | Limit |
+| Figure (rest_offset, 30 mismatch samples a corner, schematic, .ci/run of commit e67f9d8) | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | VREST minus the idle level of VSIG, mean | 0.120 mV | 0.193 mV | 0.199 mV | |
 | sigma | 0.237 mV | 0.239 mV | 0.238 mV | |
@@ -158,7 +159,7 @@ VTHR after a -30 mV one). Cofs (1.17 um) and its wiring give TOFF's share, 5.0 t
 
 comparator_offset searches the threshold after a +30 mV, a -30 mV and a marginal decision of
 either sign, each search ending on a bracket of 20 uV or less, and the worst of the four counts.
-Over mismatch (30 samples a corner, .ci/run of commit 87903a8) four slow_cold runs stopped in ngspice
+Over mismatch (30 samples a corner, .ci/run of commit e67f9d8) four slow_cold runs stopped in ngspice
 with a timestep too small, so signoff printed no statistic and the row stands open
 (signoff/pending). The figures below are taken over the runs that reached a decision, from the
 same run folders.
