@@ -231,8 +231,7 @@ Found while closing the first circuit
      - errors_10mv and errors_100mv out of reach with the planned threshold
      - At first none; no time constant of a first-order average passes (150 to 400 us). E1 found
        the "out of reach" unshown, and the weighted threshold of E1 was built.
-     - errors_5mv and errors_10mv on the extracted core (E1); errors_100mv stands in
-       signoff/pending.
+     - errors_5mv, errors_10mv and errors_100mv on the extracted core (E1).
 
 Found while drawing the comparator core
 ---------------------------------------
@@ -341,8 +340,8 @@ from the extracted comparator with every other block from its schematic.
        (doc/notes/threshold-replay-grid.md, detector-rest-replica.md, detector-peak-release.md,
        averager-corner-spread.md).
      - errors_5mv, errors_10mv and the narrowest-pulse rows on the extracted core; rest_offset
-       (30 samples a corner); `make phases` (doc/records/phases.txt). errors_100mv at slow_cold
-       stands in signoff/pending.
+       (30 samples a corner); errors_100mv; `make phases` and `make strong` (doc/records/), whose
+       failing phases stand in signoff/pending.
    * - E2
      - Wiring into in1 (0.615 fF to the TOFF plate, 1.53 fF to out1) and 10.7 to 11.8 fF between
        the bias lines raised TOFF's share from 516 to 666 uV and the nominal offset from 0.57 to
@@ -351,8 +350,9 @@ from the extracted comparator with every other block from its schematic.
      - in1 kept apart from the plate and from out1 (0.301 and 0.717 fF), the bias lines apart
        (2.27 fF in all), C1 redrawn as a threshold and a rest group (layout-cofs-coupling.md,
        layout-first-stage-miller.md, layout-bias-lines.md, layout-c1-split.md). TOFF's share is
-       521.5 uV at typical. The nominal offset reads 0.71 mV, still 0.1 mV above the plan's
-       +0.5 +/- 0.1 mV: the rest is the first switch's dummy wiring (layout-nominal-offset.md).
+       514 uV at typical. The nominal offset reads 0.635 mV at typical and 0.725 mV at fast_hot,
+       still above the plan's +0.5 +/- 0.1 mV: the rest is mostly the first switch's dummy wiring
+       (layout-nominal-offset.md).
      - comparator_timing (toff_uv) and errors_5mv; the nominal offset stands in signoff/pending
        (comparator_nominal_offset).
    * - E3

@@ -244,5 +244,5 @@ through kit buffers (sg13g2_buf_2 and sg13g2_buf_1) at transistor level on VDD.
 
 Only the comparator core is drawn. The other blocks are simulated from their schematics with
 estimated wire loads. The Python model of the chain, its yield and its agreement with the
-transistors are not built yet. A chain run costs about 22 CPU-minutes against a budget of 6. These
+transistors are not built yet. A chain run costs 9 to 11 CPU-minutes against a budget of 6. These
 and every row that is not met stand in signoff/pending.

@@ -44,4 +44,4 @@ The script printed two more proportional rows on these runs, with 175 and 243 us
 
 ## State
 
-The conclusion above, that the rows were out of reach, did not hold: no circuit had been tried on the cause. The comparator now decides against rest + 0.7 (vthr - rest), with the rest level from a replica of the detector's idle output, and errors_5mv and errors_10mv are met on the extracted core (threshold-replay-grid.md, design review E1). errors_100mv at slow_cold is still missed (signoff/pending).
+The conclusion above, that the rows were out of reach, did not hold: no circuit had been tried on the cause. The comparator now decides against rest + 0.7 (vthr - rest), with the rest level from a replica of the detector's idle output, and errors_5mv, errors_10mv and errors_100mv are met on the extracted core (threshold-replay-grid.md, design review E1).
