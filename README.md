@@ -86,7 +86,8 @@ processes). Both configurations ended in SIGNOFF OPEN with every failing item in
 the lock compared equal, and both planted faults (the start-up branch and the layout's dummy gate)
 were caught. A chain run costs about 9 CPU-minutes against the budget of 6 and accepts 127,143
 time points at 5 mV typical, against the 120,113 of the averaged threshold's circuit
-(chain_cpu_budget in signoff/pending).
+(chain_cpu_budget in signoff/pending). A second `.ci/run`, of commit d2520d1 (pending's text
+changed), passed in the same way in 23.3 minutes and 175.9 CPU-minutes.
 
 ## Records outside CI
 
