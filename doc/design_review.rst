@@ -347,8 +347,8 @@ from the extracted comparator with every other block from its schematic.
        the bias lines raised TOFF's share from 516 to 666 uV and the nominal offset from 0.57 to
        0.95 mV; errors_5mv, once met, had gone to pending.
      - a met row turned into an open one
-     - in1 kept apart from the plate and from out1 (0.301 and 0.717 fF), the bias lines apart
-       (2.27 fF in all), C1 redrawn as a threshold and a rest group (layout-cofs-coupling.md,
+     - in1 kept apart from the plate and from out1 (0.301 and 0.717 fF at commit 1b65e18, 0.298 and
+       0.982 fF after the output path was redrawn for E4), the bias lines apart (2.27 fF in all), C1 redrawn as a threshold and a rest group (layout-cofs-coupling.md,
        layout-first-stage-miller.md, layout-bias-lines.md, layout-c1-split.md). TOFF's share is
        514 uV at typical. The nominal offset reads 0.635 mV at typical and 0.725 mV at fast_hot,
        still above the plan's +0.5 +/- 0.1 mV: the rest is mostly the first switch's dummy wiring

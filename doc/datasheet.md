@@ -43,15 +43,16 @@ Q, so the amplitude is the steady peak voltage across the tuned coil. CLK has 20
 
 | Cell | Function | Bias |
 |---|---|---|
-| arbwake_reference | weak-inversion NMOS beta multiplier (K = 8, one rppd of about 314 kOhm), start-up branch, EN gating, four PMOS mirror outputs of 250 nA, VCM, bias-good flag | 1.9 uA with its outputs (schematic, first circuit) |
-| arbwake_amplifier | two-stage Miller amplifier, Cin of ten cap_cmim units (2 pF) and Cf of one unit 5% larger, weak-inversion MOS feedback resistor with its gates from replicas | 1.4 uA (schematic, first circuit) |
+| arbwake_reference | weak-inversion NMOS beta multiplier (K = 8, one rppd of about 314 kOhm), start-up branch, EN gating, four PMOS mirror outputs of 250 nA, VCM, bias-good flag | 1.89 uA with its outputs (reference_startup) |
+| arbwake_amplifier | two-stage Miller amplifier, Cin of ten cap_cmim units (2 pF) and Cf of one unit 5% larger, weak-inversion MOS feedback resistor with its gates from replicas | 1.28 uA (amplifier_loop) |
 | arbwake_detector | source-coupled NMOS pair (14/8 um on va, 16/8 um on VCM) in an isolated p-well with its bulk on the common source, 105 nA tail, Cs = 10 pF, a release of 210 nA keyed to the carrier peaks, a 1 MOhm rppd and 10 pF pole; a replica of the idle output at equal current density gives VREST | 105 nA tail, 420 nA replica |
 | arbwake_averager | two triode segments (0.15/50 um each) whose gate follows the larger of VSIG and VTHR through matched followers and a replica stack, 19 pF | 20 nA (averager_step, typical) |
 | arbwake_comparator | three current-starved inverters with series capacitors, C1 split seven units to VTHR and three to VREST, feedback switches with a dummy, input switches, Cofs from TOFF, non-overlapping phase generator, gated output into arbwake_flop | |
 | arbwake_blanking | counter of 54 CLK edges behind a two-flop reset release, held while EN or the bias-good flag is low; DATA = comparator output and ready | logic |
 
-VCM sits at 0.47 V (0.43 to 0.51 V over the corners), so the averager's triode gate keeps at least
-0.33 V of headroom at 1.08 V and -40 C. The detector compares VA with VCM rather than with a
+The Bias column is at typical, from the .ci/run of commit e67f9d8 where a bench is named. VCM sits
+at 0.469 V (0.426 to 0.507 V over the corners, reference_startup in the same run), so the
+averager's triode gate keeps about 0.33 V of headroom at 1.08 V and -40 C. The detector compares VA with VCM rather than with a
 low-passed copy of VA. The chain draws 5.2 uA at typical, 3.2 uA at slow_cold and 7.7 uA at
 fast_hot over the pattern at 10 mV (chain).
 
@@ -145,7 +146,9 @@ published circuit in four ways: the weighted threshold above, and the three belo
 | The input is sampled as the first feedback switch opens, and the input switch opens later | the first switch's charge then lands on a node that phase 2 forces to VTHR, and a half-size dummy takes back the rest (A Study of Circuit Techniques for a 12-bit, 1.5 V, Current-Mode CMOS Sample-and-Hold Circuit, section 4) | step of the first inverter's input as the first switch opens, after the dummy, referred to the input: +44, +78 and -83 uV against 300 uV; the balance rests on the dummy's wiring |
 
 The figures in this section come from comparator_timing and comparator_offset, which simulate
-Magic's extraction of the drawn cell, biased by the reference's schematic.
+Magic's extraction of the drawn cell, biased by the reference's schematic. The nominal-die figures
+are from `signoff sim` of commit aa06860, whose circuit the .ci/run of commit e67f9d8 judged with
+the same row values, and the mismatch figures from that .ci/run.
 
 The offset of a nominal die adds up as follows (comparator_timing, the test decision 0.6 mV above
 VTHR after a -30 mV one). Cofs (1.17 um) and its wiring give TOFF's share, 5.0 to 5.3 mV per volt.
@@ -224,11 +227,11 @@ columns at the left edge, where every port is labelled on metal2.
 | the three VREST units take columns 1, 3 and 5 of the lower C1 row, mirrored about the centre | a gradient along the rows does not move k; an upper-row unit would need a lane of its own (doc/notes/layout-c1-split.md) |
 | C2 and C3 sit in a row of their own beside the array, mirrored about its centre, with a dummy at each end | both see the same neighbours, and none of their plates lies beside in1 (design review L2) |
 | in1, in2 and in3 are on the MIM top plates | the bottom plate's capacitance to the substrate lands on the driven node |
-| in1 leaves the array beside a driven tab, away from Cofs's plate, and out1 takes the bottom track of its channel | 0.30 fF from in1 to the TOFF plate and 0.72 fF to out1 remain (design review E2) |
+| in1 leaves the array beside a driven tab, away from Cofs's plate, and out1 takes the bottom track of its channel | 0.30 fF from in1 to the TOFF plate and 0.98 fF to out1 remain in the extraction of the .ci/run of commit e67f9d8 (design review E2) |
 | The first switch and its dummy sit side by side in the same orientation, with the dummy's driver beside it and the dummy's gate stub run 3 um past its track beside in1 | fb1 and fb1_b couple into in1 in the ratio that the dummy's charge needs (design review L3) |
 | The first inverter's PMOS stands past its starving device, away from the fb1 driver | its out1 contact faces the array rather than in1's stubs |
 | The output gate stands beyond the third inverter, data's inverter outermost, and in2, out2 and in3 take a band of their own above in1 between two ground tracks | no later stage's wire crosses an earlier node that moves the same way, so the drawing closes no loop of positive feedback (design review E4) |
-| Steady nets, the supply straps and clocked nets take separate groups of edge columns, and the bias lines run apart | 2.3 fF in all between the bias lines (design review L1, E2) |
+| Steady nets, the supply straps and clocked nets take separate groups of edge columns, and the bias lines run apart | 2.27 fF in all between the bias lines in the same extraction (design review L1, E2) |
 | m units of a starving device are stacked in one column and strapped on metal2 | they share one well and one gate line, and each unit gets its own mismatch draw in the extracted netlist |
 
 Magic extracts the layout with capacitance only (no wire resistance). signoff checks DRC with the

@@ -13,3 +13,7 @@ The kit's isolbox is a subcircuit of diodes, and its p-well to deep n-well diode
 The chain bench runs with abstol = 1e-13 A. A scratch run of the failing case to 400 us ran through with abstol at 1e-13 and also with gmin at 1e-11; the tighter current tolerance was kept, because it only makes the solution stricter. Against abstol 1e-12 at the bench's own phase (typical, 5 mV, signoff sim), it moved vsig minus vthr at every CLK falling edge after 1.7 ms by at most 0.005 mV, gave the same errors and delays, and took 839 s of analysis time against 785 s. The failing phase then reached its end and scored 2 errors, from the threshold (chain-edge-spread.md).
 
 The records in doc/records/ were made with abstol at 1e-12, before this change. One more run there, the chain with CLK 3% slow (31.785 kHz), stopped at 1.467 ms on a rising CLK edge with no cause reported by ngspice. Run again with abstol at 1e-13 it reached its end with 2 errors (signoff sim, typical, 5 mV).
+
+## The step benches
+
+With the drawn comparator as their load, detector_step at typical stopped at 1.806 ms (0.85 us into phase 2, just after the 5 mV burst ends) and averager_step at slow_cold at 3.24 ms, both with a timestep too small on `xdetector.xd1.xdpwdnw.dinner` at abstol 1e-13 (signoff sim, commit d62f58c). Two scratch variants of averager_step stopped on the same element as well (averager-corner-spread.md). Both benches now run at abstol 1e-14, the stricter setting. detector_step at typical then reached its end, and so did gmin at 1e-11, which was not kept. averager_step gave the same time constants as at 1e-13 to 0.03 us at typical and fast_hot, and ran at every corner in the .ci/run of commit e67f9d8. The node is named because it comes first in the deck, so the stops may start elsewhere. The comparator's feedback loops (comparator-layout-feedback.md) were found later and were not checked as the cause.
