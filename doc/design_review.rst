@@ -63,7 +63,8 @@ the work that will.
      - fails the 1.5 ms requirement
      - A bias-good flag from the reference holds the counter, its release flip-flops and the
        comparator's output flip-flop in reset.
-     - power_up (project row power_up_first_edge). The Icarus case waits for the logic testbench.
+     - power_up, with the supply ramped in 10 us (project row power_up_first_edge). The Icarus
+       case waits for the logic testbench.
    * - R8
      - EN is asynchronous to CLK, so 52 edges can come 51 periods after EN (1.500 ms at 34 kHz), and
        the first DATA edge after release is the release itself.

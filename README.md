@@ -55,7 +55,7 @@ schematics alone.
 | DATA delay at 10 mV, rising / falling | 65.5 / 77.8 us | 74.9 / 77.8 us | 74.9 / 77.8 us | | chain | extracted comparator | |
 | first DATA edge after EN at 10 mV (the first chip) | 1.7345 ms | 1.7345 ms | 1.7345 ms | at least 1.5 ms | chain | extracted comparator | |
 | supply current at 10 mV | 5.23 uA | 3.24 uA | 7.66 uA | at most 40 uA (typical) | chain | extracted comparator | |
-| first DATA edge, EN tied to the rising supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | extracted comparator | 227 to 247 |
+| first DATA edge, EN tied to a supply that rises in 10 us, from EN at half the supply | 1.632 ms | 1.632 ms | 1.632 ms | at least 1.5 ms (project row) | power_up | extracted comparator | 227 to 247 |
 | comparator offset, mean plus three sigma over the runs that reached a decision | 0.699 mV (30 of 30) | 0.628 mV (26 of 30) | 0.798 mV (30 of 30) | within 4 mV | comparator_offset | extracted comparator | 6 to 57 (40 median) |
 | shortest gap between non-overlapping phases | 8.47 ns | 11.55 ns | 6.82 ns | at least 2 ns (project row) | comparator_timing | extracted comparator | 6 to 8 |
 | auto-zero time constant of the first inverter | 0.133 us | 0.188 us | 0.102 us | at most 2.5 us (project row) | comparator_timing | extracted comparator | |

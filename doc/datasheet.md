@@ -23,7 +23,7 @@ figures come from the `signoff run` of `.ci/run` on a clean clone of commit e67f
 | VSS | ground | 0 V | substrate and coil return |
 | LFIN | analog input | 0 V DC, millivolts AC | hot end of the pick-up coil; the cold end goes to VSS |
 | CLK | digital input | CMOS, 32.768 kHz within 3% | comparator and timer clock |
-| EN | digital input | CMOS | high enables; low turns every bias off and holds DATA low |
+| EN | digital input | CMOS | high enables, once VDD is within 1.08 to 1.32 V; low turns every bias off and holds DATA low |
 | TOFF | analog input | 0 to 0.6 V | threshold offset; raises the slicing threshold by 5.0 to 5.3 mV per volt |
 | DATA | digital output | CMOS | demodulated chips, sampled on CLK rising; low while disabled or blanked |
 
@@ -76,6 +76,10 @@ pulse at least as wide as the narrowest one below.
 | first DATA edge after EN at 10 mV | 1.7345 ms | 1.7345 ms | 1.7345 ms |
 | bit errors at 3 mV (stretch) | 12, byte wrong | | |
 
+The blanking counts 54 CLK edges from the moment the logic reads EN and the bias-good flag high.
+With EN tied to VDD that moment falls during the supply ramp, below 1.08 V, so on a slow ramp the
+first DATA edge can come less than 1.5 ms after VDD reaches 1.08 V.
+
 A chip is 125 us, so the narrowest pulse leaves 29 us of margin to the 62.5 us at which an interval
 decoder would call a single chip a glitch.
 
@@ -118,9 +122,12 @@ averager's time constant were chosen by replaying chain runs over both (doc/note
 | averager at 19 pF and M6 at 1.6 um | time constant 213, 216 and 196 us at typical, slow_cold and fast_hot (averager_step, comparator load attached), in the band that the weighted threshold needs |
 
 The rest level's accuracy is one-sided. An error of VREST upward raises the threshold and costs
-only sensitivity. An error downward lowers the threshold with no carrier by (1 - k) times the error,
-and DATA stays low as long as that stays below TOFF's share of the threshold. With k = 0.7 and
-TOFF's share of 0.50 to 0.53 mV at 0.1 V, VREST may sit up to 1.67 mV below the idle level of VSIG.
+only sensitivity. An error downward lowers the threshold with no carrier by (1 - k) times the error.
+In a noiseless simulation at a steady supply, DATA stays low as long as that stays below TOFF's
+share of the threshold. The comparator's own noise, which ngspice does not simulate in transient
+and which has not been estimated, and a fast rise of VDD by some tens of millivolts can make DATA
+go high for a CLK period with no carrier. With k = 0.7 and TOFF's share of 0.50 to 0.53 mV at
+0.1 V, VREST may sit up to 1.67 mV below the idle level of VSIG.
 
 | Figure (rest_offset, 30 mismatch samples a corner, schematic, .ci/run of commit e67f9d8) | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
